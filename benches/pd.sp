@@ -1,0 +1,49 @@
+cieflax power-down current, whole converter, clock running (schematic)
+.include ../cir/preamp_array.sp
+.include ../cir/cieflax_adc.sp
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vrefp vrefp_s 0 0.945
+rrefp vrefp_s vrefp 10
+vrefn vrefn_s 0 0.435
+rrefn vrefn_s vrefn 10
+vbias bias_s 0 {vdd}
+ibias bias_s ibias 5u
+ribias bias_s ibias 10meg
+
+* input held at the common mode from the vcmo pin
+cvcmo vcmo 0 1p
+binp vinp_s 0 v = v(vcmo)
+rinp vinp_s vinp 25
+binn vinn_s 0 v = v(vcmo)
+rinn vinn_s vinn 25
+
+vclk clk_s 0 pulse(0 {vddd} 1n 50p 50p 2.45n 5n)
+rclk clk_s clk 50
+vpd pd 0 {vddd}
+vrst rst_n 0 {vddd}
+vtrim trim 0 0
+
+xadc vinp vinn vcmo vrefp vrefn ibias clk pd rst_n trim trim trim trim trim trim trim trim trim trim trim trim
++ d0 d1 d2 d3 d4 d5 vdda 0 vddd 0 cieflax_adc
+
+.option method=gear reltol=1e-3
+.tran 10p 50n
+* every source counts: supplies, references and the bias pin
+.meas tran ianalog avg i(vdda) from=20n to=50n
+.meas tran idigital avg i(vddd) from=20n to=50n
+.meas tran itop avg i(vrefp) from=20n to=50n
+.meas tran ibottom avg i(vrefn) from=20n to=50n
+.meas tran ireference avg i(vbias) from=20n to=50n
+.control
+run
+let transistors_ua = (abs(ianalog) + abs(idigital) + abs(itop) + abs(ibottom) + abs(ireference)) * 1e6
+* the encoder is rtl here and draws nothing: its leakage is a planning estimate until the flow reports it
+let encoder_ua = 1
+let current_ua = transistors_ua + encoder_ua
+echo "transistor_ua = $&transistors_ua"
+echo "encoder_estimate_ua = $&encoder_ua"
+echo "current_ua = $&current_ua"
+.endc
+.end

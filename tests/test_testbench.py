@@ -1,0 +1,73 @@
+import numpy as np
+import pytest
+
+from cieflax import testbench, trimcodes
+
+
+def test_clock_jitter_is_one_picosecond_and_fixed():
+    rising, falling = testbench.clock_edges(4000, seed=7)
+    ideal = testbench.FIRST_EDGE + testbench.PERIOD * np.arange(4001)
+    assert np.std(rising - ideal) == pytest.approx(1e-12, rel=0.05)
+    assert np.mean(falling - rising) == pytest.approx(testbench.PERIOD / 2, abs=1e-13)
+    again, _ = testbench.clock_edges(4000, seed=7)
+    assert np.array_equal(rising, again)
+
+
+def test_clock_pwl_rises_before_it_falls():
+    text = testbench.clock_pwl(np.array([5e-9]), np.array([7.5e-9]), 1.2)
+    values = [float(word) for word in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels == [0, 0, 1.2, 1.2, 0]
+    assert times == sorted(times)
+    assert times[2] - times[1] == pytest.approx(testbench.EDGE)
+
+
+def test_sine_has_zero_phase_at_first_edge():
+    words = testbench.sine(0.3, 31, 64).strip("sin()").split()
+    amplitude, frequency, phase = float(words[1]), float(words[2]), float(words[5])
+    assert amplitude == 0.3
+    assert frequency == pytest.approx(96.875e6)
+    at_edge = np.sin(2 * np.pi * frequency * testbench.FIRST_EDGE + np.radians(phase))
+    assert at_edge == pytest.approx(0, abs=1e-9)
+
+
+def test_ramp_passes_start_at_first_edge_and_climbs():
+    words = [float(word) for word in testbench.ramp(-0.45, 0.45, 90).strip("pwl()").split()]
+    assert words[3] == -0.45 and words[2] == pytest.approx(testbench.FIRST_EDGE)
+    assert words[5] == 0.45 and words[4] == pytest.approx(testbench.FIRST_EDGE + 90 * testbench.PERIOD)
+
+
+def test_power_of_known_currents():
+    time = np.linspace(0, 10e-9, 101)
+    record = {"time": time, "i(vdda)": -np.full(101, 1e-3), "i(vddd)": -np.full(101, 2e-3),
+              "i(vrefp)": -np.full(101, 1e-4), "i(vrefn)": np.full(101, 1e-4), "i(vbias)": -np.full(101, 5e-6)}
+    corner = {"vdd": 1.2, "vddd": 1.0}
+    expected = 1.2e-3 + 2e-3 + (testbench.VREFP - testbench.VREFN) * 1e-4 + 6e-6
+    assert testbench.power(record, corner, 0, 10e-9) == pytest.approx(expected)
+
+
+def test_power_needs_points_in_its_window():
+    time = np.linspace(0, 1e-9, 5)
+    record = {name: np.zeros(5) for name in ("i(vdda)", "i(vddd)", "i(vrefp)", "i(vrefn)", "i(vbias)")} | {"time": time}
+    with pytest.raises(SystemExit):
+        testbench.power(record, {"vdd": 1.2, "vddd": 1.2}, 2e-9, 3e-9)
+
+
+def test_trim_codes_read(tmp_path):
+    path = tmp_path / "codes.toml"
+    path.write_text("trim_top = 35\ntrim_bottom = 29\n")
+    assert trimcodes.read(path) == (35, 29)
+
+
+@pytest.mark.parametrize("text", ["trim_top = 64\ntrim_bottom = 1\n", "trim_top = 3\n", "trim_top = 'x'\ntrim_bottom = 2\n",
+                                  "trim_top = 3\ntrim_bottom = true\n", "trim_top = [\n"])
+def test_trim_codes_reject_bad_files(tmp_path, text):
+    path = tmp_path / "codes.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="codes.toml"):
+        trimcodes.read(path)
+
+
+def test_trim_codes_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        trimcodes.read(tmp_path / "none.toml")
