@@ -2,11 +2,12 @@ latch bench: decision time, sign, kickback and power of one strongarm with its s
 .include ../cir/latch.sp
 vsup vddd 0 {vddd}
 vclksup vclk 0 {vddd}
-* clock: evaluates at 2.5, 7.5 and 12.5 ns through a kit inverter
+* clock: evaluates at 2.5, 7.5 and 12.5 ns, through 1/63 of the clock tree's last stage and wire
 vclk ck 0 pulse({vddd} 0 2.5n 50p 50p 2.45n 5n)
 rclk ck ckb 50
-xbp clkl ckb vclk vclk sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbn clkl ckb 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbp clkl ckb vclk vclk sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xbn clkl ckb 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xcclk clkl 0 cparasitic c=2.4f
 * preamp outputs: 1.0 V common mode, +1 mV, then -1 mV, then +1 mV, changed during reset
 vsp sp 0 pwl(0 1.0005 5.5n 1.0005 5.55n 0.9995 10.5n 0.9995 10.55n 1.0005)
 vsn sn 0 pwl(0 0.9995 5.5n 0.9995 5.55n 1.0005 10.5n 1.0005 10.55n 0.9995)
@@ -28,6 +29,7 @@ tran 2p 15n
 let half = v(vddd)[0]/2
 let kp = v(inp) - v(sp)
 let kn = v(inn) - v(sn)
+let kd = kp - kn
 meas tran te1 when v(clkl)=$&half rise=1
 meas tran tr1 when v(clkl)=$&half fall=1
 meas tran te2 when v(clkl)=$&half rise=2
@@ -46,6 +48,10 @@ meas tran kpmax2 max kp from=$&te2 to=$&tr2
 meas tran kpmin2 min kp from=$&te2 to=$&tr2
 meas tran knmax2 max kn from=$&te2 to=$&tr2
 meas tran knmin2 min kn from=$&te2 to=$&tr2
+meas tran kdmax1 max kd from=$&te1 to=$&tr1
+meas tran kdmin1 min kd from=$&te1 to=$&tr1
+meas tran kdmax2 max kd from=$&te2 to=$&tr2
+meas tran kdmin2 min kd from=$&te2 to=$&tr2
 meas tran isup avg i(vsup) from=5n to=15n
 let d1 = tq1 - te1
 if tqb1 lt tq1
@@ -67,10 +73,18 @@ foreach k kpmin1 knmax1 knmin1 kpmax2 kpmin2 knmax2 knmin2
   end
 end
 let kickback_mv = kick * 1e3
+let kickd = abs(kdmax1)
+foreach k kdmin1 kdmax2 kdmin2
+  if abs($k) gt kickd
+    let kickd = abs($k)
+  end
+end
+let kickback_diff_mv = kickd * 1e3
 let power_uw = -isup * v(vddd)[0] * 1e6
 echo "decision_ps = $&decision_ps"
 echo "correct = $&correct"
 echo "kickback_mv = $&kickback_mv"
+echo "kickback_diff_mv = $&kickback_diff_mv"
 echo "power_uw = $&power_uw"
 .endc
 .end

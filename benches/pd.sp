@@ -4,7 +4,7 @@ cieflax power-down current, whole converter, clock running (schematic)
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vrefp vrefp_s 0 0.945
+vrefp vrefp_s 0 0.947
 rrefp vrefp_s vrefp 10
 vrefn vrefn_s 0 0.435
 rrefn vrefn_s vrefn 10

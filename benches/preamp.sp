@@ -29,7 +29,7 @@ let slope = deriv(out)
 meas dc gain find slope at=0
 echo "gain = $&gain"
 
-* fully steered up: input at +full scale, unit 1
+* fully steered up: input at +full scale against unit 1
 alter vd dc=0.4
 alter vr dc=-0.3875
 op
@@ -37,9 +37,21 @@ let m1 = @n.xunit.xm1.nsg13_lv_nmos[vds] - @n.xunit.xm1.nsg13_lv_nmos[vdss]
 let m2 = @n.xunit.xm2.nsg13_lv_nmos[vds] - @n.xunit.xm2.nsg13_lv_nmos[vdss]
 let m3 = @n.xunit.xm3.nsg13_lv_nmos[vds] - @n.xunit.xm3.nsg13_lv_nmos[vdss]
 let m4 = @n.xunit.xm4.nsg13_lv_nmos[vds] - @n.xunit.xm4.nsg13_lv_nmos[vdss]
-let up = min(min(m1, m2), min(m3, m4))
+let worst = m1
+if m2 lt worst
+let worst = m2
+end
+if m3 lt worst
+let worst = m3
+end
+if m4 lt worst
+let worst = m4
+end
+let up_mv = worst * 1000
+echo "sat_margin_up_mv = $&up_mv"
+set upv = $&up_mv
 
-* fully steered down: input at -full scale, unit 63
+* fully steered down: input at -full scale against unit 63
 alter vd dc=-0.4
 alter vr dc=0.3875
 op
@@ -47,13 +59,23 @@ let m1 = @n.xunit.xm1.nsg13_lv_nmos[vds] - @n.xunit.xm1.nsg13_lv_nmos[vdss]
 let m2 = @n.xunit.xm2.nsg13_lv_nmos[vds] - @n.xunit.xm2.nsg13_lv_nmos[vdss]
 let m3 = @n.xunit.xm3.nsg13_lv_nmos[vds] - @n.xunit.xm3.nsg13_lv_nmos[vdss]
 let m4 = @n.xunit.xm4.nsg13_lv_nmos[vds] - @n.xunit.xm4.nsg13_lv_nmos[vdss]
-let down = min(min(m1, m2), min(m3, m4))
-
-let margin_up_mv = up * 1000
-let margin_down_mv = down * 1000
-let sat_margin_mv = min(up, down) * 1000
-echo "sat_margin_up_mv = $&margin_up_mv"
-echo "sat_margin_down_mv = $&margin_down_mv"
-echo "sat_margin_mv = $&sat_margin_mv"
+let worst = m1
+if m2 lt worst
+let worst = m2
+end
+if m3 lt worst
+let worst = m3
+end
+if m4 lt worst
+let worst = m4
+end
+let down_mv = worst * 1000
+echo "sat_margin_down_mv = $&down_mv"
+set downv = $&down_mv
+let worst = $upv
+if $downv lt worst
+let worst = $downv
+end
+echo "sat_margin_mv = $&worst"
 .endc
 .end

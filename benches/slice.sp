@@ -39,5 +39,8 @@ let centre = v(outp3) - v(outn3)
 meas dc threshold when centre=0
 let offset_mv = threshold * 1000
 echo "offset_mv = $&offset_mv"
+let g = deriv(centre)
+meas dc gain_avg find g when centre=0
+echo "gain = $&gain_avg"
 .endc
 .end

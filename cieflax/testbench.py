@@ -21,7 +21,7 @@ LSB = FULL_SCALE / 64
 LATENCY = 3
 SOURCE_OHMS = 25
 REFERENCE_OHMS = 10
-VREFP = 0.945
+VREFP = 0.947
 VREFN = 0.435
 VCMO_LOAD = 1e-12
 IBIAS = 5e-6
@@ -132,12 +132,12 @@ rrst rst_s rst_n 50
 
 xadc vinp vinn vcmo vrefp vrefn ibias clk pd rst_n {trim_pins} d0 d1 d2 d3 d4 d5 vdda 0 vddd 0 cieflax_adc
 
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=10u
+.option klu method=gear reltol=1e-3 abstol=1e-10 vntol=10u
 .control
 set wr_singlescale
 set wr_vecnames
 save d0 d1 d2 d3 d4 d5 clk i(vdda) i(vddd) i(vrefp) i(vrefn) i(vbias)
-tran 10p {stop:.6e}
+tran 50p {stop:.6e}
 wrdata {run.name}.txt d0 d1 d2 d3 d4 d5 clk i(vdda) i(vddd) i(vrefp) i(vrefn) i(vbias)
 .endc
 .end

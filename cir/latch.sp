@@ -1,27 +1,34 @@
 .subckt latch INP INN CLKL Q QB VDDD VSSD
-* strongarm: clkl high evaluates, low precharges
+* strongarm: clkl high evaluates, low resets on and op to vddd
 XM1 TAIL CLKL VSSD VSSD sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* input pair, 2.4 um2 each for 3.6 mV sigma; narrow and long for low kickback
-XM2 DN INP TAIL VSSD sg13_lv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM3 DP INN TAIL VSSD sg13_lv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* regeneration
-XM4 ON OP DN VSSD sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM5 OP ON DP VSSD sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM6 ON OP VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM7 OP ON VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* precharge
-XM8 ON CLKL VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM9 OP CLKL VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM10 DN CLKL VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM11 DP CLKL VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nand sr latch: on falls first when inp > inn, setting q
-* strongarm outputs on the grounded nmos, so their load is the same in either state
-XM12 Q ON VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM13 Q QB VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM14 Q QB SQ VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM15 SQ ON VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM16 QB OP VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM17 QB Q VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM18 QB Q SQB VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM19 SQB OP VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* input pair: 2.4 um2 each; wide and short for low overdrive, so the gain before
+* regeneration keeps the cross-coupled pairs' offset small
+XM2 DN INP TAIL VSSD sg13_lv_nmos w=12u l=0.2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XM3 DP INN TAIL VSSD sg13_lv_nmos w=12u l=0.2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* regeneration; nmos at 0.3u, where the reverse short-channel effect lowers vth
+XM4 ON OP DN VSSD sg13_lv_nmos w=2.4u l=0.3u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XM5 OP ON DP VSSD sg13_lv_nmos w=2.4u l=0.3u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XM6 ON OP VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM7 OP ON VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* reset
+XM8 ON CLKL VDDD VDDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM9 OP CLKL VDDD VDDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* dn and dp are not precharged: they rise through xm4 and xm5 to vddd less each one's
+* own vth, which cancels most of that pair's mismatch (a precharge or equaliser doubled
+* the offset)
+* buffers: a nand input on on and op would load them by the held state, a 3 mV hysteresis
+* skewed high so they switch early in the fall
+XM10 SN ON VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM11 SN ON VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM12 SP OP VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XM13 SP OP VSSD VSSD sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* nor sr latch: sn rises when inp > inn, setting q
+XM14 QB SN VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM15 QB Q VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM16 QB Q XB VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM17 XB SN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM18 Q SP VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM19 Q QB VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM20 Q QB XQ VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM21 XQ SP VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends latch

@@ -10,17 +10,17 @@ XM4 OUTN REFN S2 VSSA sg13_lv_nmos w=20u l=0.34u ng=1 as=6.8p ad=6.8p ps=40.68u 
 XM5 S1 VBN VSSA VSSA sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM6 S2 VBN VSSA VSSA sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* pmos sources carry about 27 of each node's 40 ua, so a 20 kohm load drops 0.3 v:
-* gain near 4.8 with the outputs near 0.9 v; long channel keeps them saturated at 0.3 v
-XM7 OUTP VBP VDDP VDDP sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XM8 OUTN VBP VDDP VDDP sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* pmos sources carry about 25 of each node's 40 ua, so a 20 kohm load drops 0.3 v:
+* gain near 4.7 with the outputs near 0.9 v and headroom left for the input pairs
+XM7 OUTP VBP VDDP VDDP sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM8 OUTN VBP VDDP VDDP sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * loads, about 20 kohm
 XR1 VDDP OUTP VSSA rppd w=1u l=76u
 XR2 VDDP OUTN VSSA rppd w=1u l=76u
 
-* output clamp: pmos diodes across the outputs, each in a well of its own tied to its
-* source (no body effect), hold the low node up when the unit is fully steered
-XM9 OUTN OUTN OUTP OUTP sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM10 OUTP OUTP OUTN OUTN sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* absolute clamp: a follower from vddp on each node, gated by the other node, so it is
+* off at balance and holds the low node one vth below the high one when fully steered
+XM9 VDDP OUTN OUTP VSSA sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM10 VDDP OUTP OUTN VSSA sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends preamp

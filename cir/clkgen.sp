@@ -1,0 +1,30 @@
+.subckt clkgen CLK PD PHI_TRK CLKL CLKD VDDD VSSD
+* input gate: a = nor(clk, pd)
+XM1 A CLK VSSD VSSD sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2 A PD VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM3 X1 PD VDDD VDDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XM4 A CLK X1 VDDD sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* encoder clock: nor(a, pd)
+XM5 CLKD A VSSD VSSD sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6 CLKD PD VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM7 X2 PD VDDD VDDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM8 CLKD A X2 VDDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* latch clock: 63 tails and wire, about 0.8 pF
+XM9 B A VSSD VSSD sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XM10 B A VDDD VDDD sg13_lv_pmos w=24u l=0.13u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XM11 CLKL B VSSD VSSD sg13_lv_nmos w=50u l=0.13u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u
+XM12 CLKL B VDDD VDDD sg13_lv_pmos w=100u l=0.13u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
+* delay line: a weak inverter into a cap, so it slows with the latches at slow
+XM13 D1 A VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM14 D1 A VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC1 D1 VSSD cap_cmim w=5.5u l=5.5u
+XM15 ADEL D1 VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM16 ADEL D1 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* track phase: phi_trk = a and adel; clk rising reaches it in three gates
+XM17 TN ADEL X3 VSSD sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM18 X3 A VSSD VSSD sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM19 TN A VDDD VDDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM20 TN ADEL VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM21 PHI_TRK TN VSSD VSSD sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XM22 PHI_TRK TN VDDD VDDD sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+.ends clkgen
