@@ -23,4 +23,9 @@ XR2 VDDP OUTN VSSA rppd w=1u l=76u
 * off at balance and holds the low node one vth below the high one when fully steered
 XM9 VDDP OUTN OUTP VSSA sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM10 VDDP OUTP OUTN VSSA sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* neutralization: each input gate sees the opposite output through about its own
+* gate-drain capacitance, so the hold nodes carry no signal-dependent drain charge
+XC1 INP OUTP cap_cmim w=2.9u l=2.9u
+XC2 INN OUTN cap_cmim w=2.9u l=2.9u
 .ends preamp

@@ -1,10 +1,12 @@
 # th: the preamp array pulls the held voltage through its gate-drain capacitance
 
-What failed: loaded by the preamp array, the track-and-hold misses three budgets at tt. A
-full-scale step is still 10.2 mV (differential) from its final value 1.65 ns after PHI_TRK rises,
-and 6.8 mV at the sampling edge; the held difference moves by up to 36.8 mV over a 2.5 ns hold;
-HD3 at 96.9 MHz is -42.4 dBc. With a lumped 3 pF load in place of the array, the same block
-settles in 1.38 ns, drifts 1.5 mV and gives -85 dBc, so the block itself is not the cause.
+What failed: loaded by the preamp array, the track-and-hold misses its settling and drift
+budgets. At tt a full-scale step is still 9.7 mV (differential) from its final value 1.65 ns
+after PHI_TRK rises, and 5.3 mV at the sampling edge; the held difference moves by up to 29.5 mV
+over a 2.5 ns hold (54.7 mV at slow, 12.5 mV at fast); HD3 at 96.9 MHz is -45.4 dBc, on the
+limit, and the held amplitude is 8 % below the input's. With a lumped 3 pF load in place of the
+array, the same block settles in 1.38 ns, drifts 1.5 mV and gives -85 dBc, so the block itself
+is not the cause.
 
 Cause: the array's outputs take about 1 ns to follow a large input change, because each output
 node swings by up to 0.5 V and is charged by the tail currents. While they move, every input

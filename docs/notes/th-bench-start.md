@@ -11,5 +11,5 @@ input, and the rest is injected after that point.
 
 Fix: the bench gives the hold nodes an initial value (.ic) at the start of the first track's
 input. The drift window starts when the P-side gate falls below 0.1 V and runs 2.5 ns from
-there; the lumped-load drift is then 0.8 mV (fast) to 2.2 mV (slow). The pedestal before that
+there; the lumped-load drift is then 1.0 mV (fast) to 2.2 mV (slow). The pedestal before that
 point is a common-mode step of about 15 mV and a differential gain error under 1 %.

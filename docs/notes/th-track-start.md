@@ -16,6 +16,7 @@ Fix: the bottom plate stays grounded by a 12u switch until enable_b falls, three
 PHI_TRK (worst dip -0.07 V); a PMOS driven by enable_b helps the bottom plate up at high inputs;
 PHI_TRK drives the pass pull-down directly (in series with a PD_B device); the main switch is 112u
 and its top PMOS 24u. The cascode is 32u against a 16u pull-down and rests at VDDA in track. The
-worst gate-source, gate-drain or drain-source pair is now 1.41 V (slow, lumped load). Settling at
+worst gate-source, gate-drain or drain-source pair is now 1.46 V (fast, bottom plate against
+enable_b at track start). Settling at
 slow with the lumped load is 1.70 ns, still 50 ps over, because the 25 ohm source and about 5.5 pF
 (hold capacitor at wcs plus load) leave little room for the 0.25 ns start.

@@ -1,0 +1,20 @@
+# latch: offset sigma 5.8 mV against 4 mV
+
+What failed: the latch's offset from 40 fixed-seed mismatch samples (successive approximation on a
+single decision, kit mismatch on every device) is 5.8 mV sigma at tt, 6.6 mV at slow and fast,
+against the 4 mV budget. The input pair alone is 2.4 um2 a device (3.6 mV by the budget's formula,
+3.2 mV for a 12u/0.2u pair in the kit's own mismatch samples).
+
+Cause: the inputs sit near 1.0 V and the tail falls to ground, so the input pair works at about
+0.6 V of overdrive and the voltage gain before regeneration is only 1-2. The cross-coupled pairs'
+mismatch then reaches the input almost unreduced: a 10 mV gate shift on one cross NMOS moved the
+threshold by 3-10 mV depending on sizing. Resetting DN and DP to VDDD made this worse (8.9-11.6 mV),
+as did an equaliser between them (8.5 mV): left alone, DN and DP settle in reset to VDDD less the
+threshold of their own cross NMOS, which cancels most of that device's mismatch.
+
+What was done: no reset on DN and DP; a wide, short input pair (12u/0.2u) for lower overdrive;
+cross NMOS at 2.4u/0.3u. A 4.8 um2 pair (16u/0.3u) reached 4.8 mV but took 39 uW and remembered
+the last decision by 20 mV or more at slow, because DN and DP, charged only through the cross NMOS in
+subthreshold, do not settle within the reset. With the chosen sizes the remembered part is
++-0.27 mV at tt, +-1.2 mV at slow and +-0.12 mV at fast. Referred through the preamp's gain of at
+least 3.5, 6.6 mV is 1.9 mV at the input against 1.2 mV budgeted.
