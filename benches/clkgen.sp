@@ -6,7 +6,9 @@ vclk ck 0 pulse(0 {vddd} 1n 50p 50p 2.45n 5n)
 rclk ck clk 50
 * power-down from 21 ns
 vpd pd 0 pwl(0 0 21n 0 21.05n {vddd})
-xdut clk pd phi_trk clkl clkd vddd 0 clkgen
+xdut clk pd phi_trk clkl clkd eqb vddd 0 clkgen
+* equalizer line: 65 pmos gates of 2u/0.13u and wire
+xceq eqb 0 cparasitic c=300f
 * loads: t/h bootstrap, 63 latch tails and precharge gates (10 fF each) with 150 fF of wire, encoder
 xctrk phi_trk 0 cparasitic c=100f
 xcclkl clkl 0 cparasitic c=780f

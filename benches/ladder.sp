@@ -2,9 +2,9 @@ cieflax reference ladder: lsb, trim step and range, tap-tree path resistance, vc
 .include ../cir/ladder.sp
 
 vdda vdda 0 {vdd}
-vrefp vrefp_s 0 0.947
+vrefp vrefp_s 0 0.952
 rrefp vrefp_s vrefp 10
-vrefn vrefn_s 0 0.435
+vrefn vrefn_s 0 0.428
 rrefn vrefn_s vrefn 10
 vpd pd 0 {vddd*sleep}
 .param ct=32 cb=32 sleep=0
@@ -33,7 +33,7 @@ let lsb_mv = lsb * 1000
 let top = (v(rp63) - v(rn63)) / lsb
 let bottom = (v(rp1) - v(rn1)) / lsb
 let string = (v(xladder.ph72) - v(vrefn)) / (-i(vrefp) / 2)
-let power_uw = (-i(vrefp) * 0.947 - i(vrefn) * 0.435) * 1e6
+let power_uw = (-i(vrefp) * 0.952 - i(vrefn) * 0.428) * 1e6
 echo "lsb_mv = $&lsb_mv"
 echo "top_transition_lsb = $&top"
 echo "bottom_transition_lsb = $&bottom"

@@ -4,9 +4,9 @@ cieflax power-down current, whole converter, clock running (schematic)
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vrefp vrefp_s 0 0.947
+vrefp vrefp_s 0 0.952
 rrefp vrefp_s vrefp 10
-vrefn vrefn_s 0 0.435
+vrefn vrefn_s 0 0.428
 rrefn vrefn_s vrefn 10
 vbias bias_s 0 {vdd}
 ibias bias_s ibias 5u

@@ -17,7 +17,7 @@ bhn vhn 0 v = vcm - 0.5 * v(d)
 brp rp 0 v = vcm + 0.5 * v(r)
 brn rn 0 v = vcm - 0.5 * v(r)
 
-xunit vhp vhn rp rn outp outn vbn vbp vddp 0 preamp
+xunit vhp vhn rp rn outp outn vddp vbn vbp vddp 0 preamp
 * next stage: a latch on the outputs, held in reset
 xlatch outp outn 0 q qb vddd 0 latch
 

@@ -31,7 +31,7 @@ bhn vhn 0 v = vcm - 0.5 * v(d)
 
 xslice vhp vhn rp0 rp1 rp2 rp3 rp4 rp5 rp6 rn0 rn1 rn2 rn3 rn4 rn5 rn6
 + outp0 outp1 outp2 outp3 outp4 outp5 outp6 outn0 outn1 outn2 outn3 outn4 outn5 outn6
-+ vbn vbp vddp 0 preamp_slice7
++ vddp vbn vbp vddp 0 preamp_slice7
 
 .control
 dc vd -30m 30m 0.05m

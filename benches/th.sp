@@ -20,6 +20,9 @@ vclock ck 0 pulse({vddd} 0 2.9n 50p 50p 2.05n 5n)
 rclock ck ckb 50
 xclockp phi ckb vclk vclk sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xclockn phi ckb 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the array's equalizer follows phi_trk by one inverter, as in clkgen
+xeqp eqb phi vclk vclk sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xeqn eqb phi 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input: -fs, a full-scale step in the hold before 7.9 ns, +fs, then 31/64 fs from 12.8 ns
 vstepp sp1 0 pwl(0 {vcmo-0.2} 7.75n {vcmo-0.2} 7.8n {vcmo+0.2} 12.75n {vcmo+0.2} 12.8n {vcmo})
@@ -41,7 +44,7 @@ xarray hp hn
 + rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15 rn16 rn17 rn18 rn19 rn20 rn21 rn22 rn23 rn24 rn25 rn26 rn27 rn28 rn29 rn30 rn31 rn32 rn33 rn34 rn35 rn36 rn37 rn38 rn39 rn40 rn41 rn42 rn43 rn44 rn45 rn46 rn47 rn48 rn49 rn50 rn51 rn52 rn53 rn54 rn55 rn56 rn57 rn58 rn59 rn60 rn61 rn62 rn63 rn64
 + outp0 outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 outp9 outp10 outp11 outp12 outp13 outp14 outp15 outp16 outp17 outp18 outp19 outp20 outp21 outp22 outp23 outp24 outp25 outp26 outp27 outp28 outp29 outp30 outp31 outp32 outp33 outp34 outp35 outp36 outp37 outp38 outp39 outp40 outp41 outp42 outp43 outp44 outp45 outp46 outp47 outp48 outp49 outp50 outp51 outp52 outp53 outp54 outp55 outp56 outp57 outp58 outp59 outp60 outp61 outp62 outp63 outp64
 + outn0 outn1 outn2 outn3 outn4 outn5 outn6 outn7 outn8 outn9 outn10 outn11 outn12 outn13 outn14 outn15 outn16 outn17 outn18 outn19 outn20 outn21 outn22 outn23 outn24 outn25 outn26 outn27 outn28 outn29 outn30 outn31 outn32 outn33 outn34 outn35 outn36 outn37 outn38 outn39 outn40 outn41 outn42 outn43 outn44 outn45 outn46 outn47 outn48 outn49 outn50 outn51 outn52 outn53 outn54 outn55 outn56 outn57 outn58 outn59 outn60 outn61 outn62 outn63 outn64
-+ vbn vbp vddp 0 preamp_array
++ eqb vbn vbp vddp 0 preamp_array
 xrp0 rp0 reference level={vcmo+(-34)*half_lsb}
 xrn0 rn0 reference level={vcmo-(-34)*half_lsb}
 xrp1 rp1 reference level={vcmo+(-31)*half_lsb}

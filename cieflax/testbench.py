@@ -21,8 +21,8 @@ LSB = FULL_SCALE / 64
 LATENCY = 3
 SOURCE_OHMS = 25
 REFERENCE_OHMS = 10
-VREFP = 0.947
-VREFN = 0.435
+VREFP = 0.952
+VREFN = 0.428
 VCMO_LOAD = 1e-12
 IBIAS = 5e-6
 SUPPLIES = ("vdda", "vddd", "vrefp", "vrefn", "vbias")
@@ -132,7 +132,7 @@ rrst rst_s rst_n 50
 
 xadc vinp vinn vcmo vrefp vrefn ibias clk pd rst_n {trim_pins} d0 d1 d2 d3 d4 d5 vdda 0 vddd 0 cieflax_adc
 
-.option klu method=gear reltol=1e-3 abstol=1e-10 vntol=10u
+.option klu method=trap reltol=1e-3 abstol=1e-9 vntol=50u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,4 +1,4 @@
-.subckt clkgen CLK PD PHI_TRK CLKL CLKD VDDD VSSD
+.subckt clkgen CLK PD PHI_TRK CLKL CLKD EQB VDDD VSSD
 * input gate: a = nor(clk, pd)
 XM1 A CLK VSSD VSSD sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM2 A PD VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -27,4 +27,8 @@ XM19 TN A VDDD VDDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 XM20 TN ADEL VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM21 PHI_TRK TN VSSD VSSD sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XM22 PHI_TRK TN VDDD VDDD sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* preamp equalizer, low while tracking: 65 small pmos gates and wire, about 0.3 pf;
+* it follows phi_trk by one gate, so the outputs are released just after the sample is taken
+XM23 EQB PHI_TRK VSSD VSSD sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM24 EQB PHI_TRK VDDD VDDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends clkgen

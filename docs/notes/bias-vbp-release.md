@@ -22,3 +22,8 @@ Fix, in order of preference:
 - or a wake-up boost in the bias: a second diode and sink at the same densities (so VBP does not
   move when they drop out), switched on by a one-shot for about 30 ns after release;
 - more diode current costs about 1.2 mW for a 4 ns time constant with the present sources.
+
+Status: the array's PMOS sources are now 8u/1u, and the VBP diode was resized to match (eight 8u/1u
+fingers). The array current is then within 1 % of its final value 40 ns after release at tt (bench
+`bias`), still against the 20 ns budget; the row `bias_recovery` stays pending. The core mirror line's
+dip at release is the next limit.

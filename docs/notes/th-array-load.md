@@ -29,3 +29,9 @@ cascoded input pairs, which also keep the drains from moving the gates. A larger
 cannot fix it within the settling budget: the drift falls only in proportion to the total
 capacitance, while the 25 ohm source already takes most of the time constant. Until the array
 changes, the track-and-hold's settle, drift and HD3 budgets stay unmet with the real load.
+
+Status: each preamp unit now has two cap_cmim of about 13 fF from an input gate to the opposite output.
+With the array as load at tt (bench `th`), 11, 13 and 14 fF gave settling of 1433, 1210 and 1122 ps,
+drift of 3.48, 3.51 and 4.07 mV, and HD3 of -59, -65 and -73 dBc. 13 fF is kept. Settling and HD3 now
+meet their budgets at tt; the drift is still above 3.1 mV (row `th_drift`, pending). A MIM capacitor
+does not follow the gate-drain capacitance over corners, so slow and fast need their own look.
