@@ -1,6 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS = $(wildcard signoff/*.toml)
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED = cir/preamp_array.sp cir/ladder.sp cir/cieflax_adc.sp cir/preamp_slice7.sp
 
 .PHONY: all netlists demo check test signoff pending clean
@@ -27,7 +27,7 @@ pending:
 	@cat signoff/pending
 
 signoff: all
-	@status=0; for config in signoff/cieflax.toml; do \
+	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 

@@ -17,7 +17,7 @@ def main():
     top, bottom = trimcodes.read()
     run = testbench.Run(cycles=WARM_UP + SAMPLES + testbench.LATENCY, name="adc", trim_top=top, trim_bottom=bottom,
                         input_source=testbench.sine(AMPLITUDE, SIGNAL_BIN, SAMPLES))
-    record, rising = testbench.simulate(run, corner)
+    record, rising = testbench.simulate(run, corner, minutes=55)
     words = testbench.codes(record, rising, corner["vddd"])[WARM_UP:WARM_UP + SAMPLES]
     result = spectrum.analyse(words, SIGNAL_BIN)
     watts = testbench.power(record, corner, rising[WARM_UP], rising[WARM_UP + SAMPLES])

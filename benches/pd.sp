@@ -28,16 +28,15 @@ vtrim trim 0 0
 xadc vinp vinn vcmo vrefp vrefn ibias clk pd rst_n trim trim trim trim trim trim trim trim trim trim trim trim
 + d0 d1 d2 d3 d4 d5 vdda 0 vddd 0 cieflax_adc
 
-.option method=gear reltol=1e-3
-.tran 10p 50n
-* every source counts: supplies, references and the bias pin
-.meas tran ianalog avg i(vdda) from=20n to=50n
-.meas tran idigital avg i(vddd) from=20n to=50n
-.meas tran itop avg i(vrefp) from=20n to=50n
-.meas tran ibottom avg i(vrefn) from=20n to=50n
-.meas tran ireference avg i(vbias) from=20n to=50n
+.option klu method=gear reltol=1e-3
 .control
-run
+tran 100p 50n
+* every source counts: supplies, references and the bias pin
+meas tran ianalog avg i(vdda) from=20n to=50n
+meas tran idigital avg i(vddd) from=20n to=50n
+meas tran itop avg i(vrefp) from=20n to=50n
+meas tran ibottom avg i(vrefn) from=20n to=50n
+meas tran ireference avg i(vbias) from=20n to=50n
 let transistors_ua = (abs(ianalog) + abs(idigital) + abs(itop) + abs(ibottom) + abs(ireference)) * 1e6
 * the encoder is rtl here and draws nothing: its leakage is a planning estimate until the flow reports it
 let encoder_ua = 1

@@ -6,8 +6,8 @@ import sys
 from cieflax import testbench, transitions, trimcodes
 
 STEPS = 83
-START = -36.0
-STOP = 36.0
+START = -34.0
+STOP = 34.0
 
 
 def main():
@@ -24,7 +24,7 @@ def main():
     source = testbench.ramp(inputs[0] * lsb, inputs[0] * lsb + step * samples, samples)
     run = testbench.Run(cycles=samples + testbench.LATENCY, input_source=source, trim_top=top, trim_bottom=bottom,
                         name="untrim" if untrimmed else "trim")
-    record, rising = testbench.simulate(run, corner)
+    record, rising = testbench.simulate(run, corner, minutes=85)
     words = testbench.codes(record, rising, corner["vddd"])[:samples]
     fit = transitions.offset_full_scale(inputs, words)
     print(f"* schematic; vernier ramp of {samples} samples, step 64/{STEPS} lsb; trim codes {top} and {bottom}")

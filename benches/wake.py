@@ -14,12 +14,14 @@ def main():
     top, bottom = trimcodes.read()
     release = testbench.FIRST_EDGE + ASLEEP
     cycles = int(ASLEEP / testbench.PERIOD) + CYCLES + testbench.LATENCY
-    source = f"dc {LEVEL}"
+    # the input rises to its level before the first sample, so the operating point at zero input,
+    # which converges at every corner, starts both runs
+    source = f"pwl(0 0 2n {LEVEL})"
     woken = testbench.Run(cycles=cycles, input_source=source, trim_top=top, trim_bottom=bottom,
                           power_down=((0.0, 1), (release, 0)), name="wake")
     awake = testbench.Run(cycles=cycles, input_source=source, trim_top=top, trim_bottom=bottom, name="awake")
-    record, rising = testbench.simulate(woken, corner)
-    reference, reference_rising = testbench.simulate(awake, corner)
+    record, rising = testbench.simulate(woken, corner, minutes=28)
+    reference, reference_rising = testbench.simulate(awake, corner, minutes=28)
     times = testbench.sample_times(rising)[testbench.LATENCY:]
     words = testbench.codes(record, rising, corner["vddd"])
     settled = testbench.codes(reference, reference_rising, corner["vddd"])

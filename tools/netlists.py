@@ -106,18 +106,25 @@ def string(name, top_pin, gate_prefix):
 
 
 def gate_logic(prefix, pin):
-    """Per code bit: gate A passes the even tap, gate B the odd one; power-down holds both high."""
-    lines = [f"\n* {prefix} switch gates on vdda: a = nand(bit_b, pd_b), b = nand(bit, pd_b)"]
+    """Per code bit: gate A passes the even tap, gate B the odd one; power-down holds both high.
+
+    Bit 0's lines each drive 32 of the wide switches (about 27 pF), so the gates scale with the
+    switches they drive; at minimum size they took about 0.6 us to turn the strings on after power-down."""
+    lines = [f"\n* {prefix} switch gates on vdda: a = nand(bit_b, pd_b), b = nand(bit, pd_b), sized by fan-out"]
     for bit in range(TRIM_BITS):
-        source = f"{pin}{bit}"
-        lines.append(mos(f"XM{prefix}I{bit}P", f"{prefix}NB{bit}", source, "VDDA", "VDDA", "pmos", 1, 0.13))
-        lines.append(mos(f"XM{prefix}I{bit}N", f"{prefix}NB{bit}", source, "VSSA", "VSSA", "nmos", 0.5, 0.13))
-        for out, data in (("A", f"{prefix}NB{bit}"), ("B", source)):
+        source = f"{prefix}B{bit}"
+        width = 2 ** (TRIM_BITS - bit)
+        lines.append(mos(f"XM{prefix}J{bit}P", source, f"{pin}{bit}", "VDDA", "VDDA", "pmos", 2, 0.13))
+        lines.append(mos(f"XM{prefix}J{bit}N", source, f"{pin}{bit}", "VSSA", "VSSA", "nmos", 1, 0.13))
+        lines.append(mos(f"XM{prefix}I{bit}P", f"{prefix}NB{bit}", source, "VDDA", "VDDA", "pmos", max(2, width // 4), 0.13))
+        lines.append(mos(f"XM{prefix}I{bit}N", f"{prefix}NB{bit}", source, "VSSA", "VSSA", "nmos", max(1, width // 8), 0.13))
+        for out, data in (("A", source), ("B", f"{prefix}NB{bit}")):
             gate = f"{prefix}{bit}{out}"
-            lines.append(mos(f"XM{prefix}{bit}{out}P1", gate, data, "VDDA", "VDDA", "pmos", 1, 0.13))
-            lines.append(mos(f"XM{prefix}{bit}{out}P2", gate, "PDB", "VDDA", "VDDA", "pmos", 1, 0.13))
-            lines.append(mos(f"XM{prefix}{bit}{out}N1", gate, data, f"{gate}_X", "VSSA", "nmos", 1, 0.13))
-            lines.append(mos(f"XM{prefix}{bit}{out}N2", f"{gate}_X", "PDB", "VSSA", "VSSA", "nmos", 1, 0.13))
+            fingers = max(1, width // 8)
+            lines.append(mos(f"XM{prefix}{bit}{out}P1", gate, data, "VDDA", "VDDA", "pmos", width, 0.13, fingers))
+            lines.append(mos(f"XM{prefix}{bit}{out}P2", gate, "PDB", "VDDA", "VDDA", "pmos", width, 0.13, fingers))
+            lines.append(mos(f"XM{prefix}{bit}{out}N1", gate, data, f"{gate}_X", "VSSA", "nmos", width, 0.13, fingers))
+            lines.append(mos(f"XM{prefix}{bit}{out}N2", f"{gate}_X", "PDB", "VSSA", "VSSA", "nmos", width, 0.13, fingers))
     return lines
 
 
@@ -126,8 +133,8 @@ def ladder():
     ports += [f"TRIM_T{b}" for b in range(TRIM_BITS)] + [f"TRIM_B{b}" for b in range(TRIM_BITS)] + ["PD", "VCMO", "VDDA", "VSSA"]
     lines = [GENERATED, ".subckt ladder " + " ".join(ports)]
     lines.append("\n* power-down inverter")
-    lines.append(mos("XMPDP", "PDB", "PD", "VDDA", "VDDA", "pmos", 1, 0.13))
-    lines.append(mos("XMPDN", "PDB", "PD", "VSSA", "VSSA", "nmos", 0.5, 0.13))
+    lines.append(mos("XMPDP", "PDB", "PD", "VDDA", "VDDA", "pmos", 32, 0.13, 4))
+    lines.append(mos("XMPDN", "PDB", "PD", "VSSA", "VSSA", "nmos", 16, 0.13, 2))
     lines += string("P", "VREFP", "GT") + string("N", "VREFP", "GB")
     lines += gate_logic("GT", "TRIM_T") + gate_logic("GB", "TRIM_B")
     middle = 32

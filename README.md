@@ -76,7 +76,23 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 
 ## Methods
 
-SIMULATION_COST
+Every converter bench runs the whole converter as transistors (about 2,400 MOS with OSDI PSP models and
+about 1,400 rppd and cap_cmim instances) with the encoder RTL co-simulated by Icarus, through ngspice 45
+with one thread, KLU and the trapezoidal method, saving only the output bits and the supply currents.
+
+| measured | figure | run |
+|---|---|---|
+| cost of one clock cycle at tt, four runs side by side | about 15 s | a 25 ns transient of the converter with `rusage`, 2026-12-20 |
+| cost of one clock cycle in the `adc` bench at tt, eight runs side by side | 23 s (74 cycles in 28.8 min) | `signoff sim signoff/cieflax.toml adc --corner tt`, 2026-12-20 |
+| the same at slow and fast | 30.7 and 27.9 min a run | `signoff sim ... adc --corner slow` and `--corner fast` |
+| CI's wall time on 8 cores | CI_WALL | `bash .ci/run` on a clean clone, 2026-12-20 |
+
+The longest run is the vernier-ramp bench (`trim`, 86 samples and two cycles of latency): about 35 minutes
+with eight runs side by side. CI aims at 30 minutes; it does not meet that aim with three corners of four
+whole-converter benches on 8 cores, and the figure above is what it took.
+
+The spectrum in `docs/spectrum_tt.png` is drawn by `cieflax/plot_spectrum.py` from the codes of the `adc`
+bench at tt (`make demo` writes it again).
 
 Every figure in this file states whether it comes from the schematic, from an extracted layout or from
 the model. Nothing is drawn yet and the model is not built, so all figures are schematic.
