@@ -53,7 +53,60 @@ The generated netlists are written by `tools/netlists.py` (`make netlists`); edi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 02ce53e on 2026-12-20
+(`signoff run signoff/cieflax.toml`, verdict `SIGNOFF OPEN`), and every one is from the schematic: no
+block is drawn yet, and the model is not built. The table is printed by `tools/results_table.py` from
+that run's `build/signoff/cieflax/spec/values.csv`. A pending row stands in `signoff/pending` with its
+reason; "not measured" means that its bench does not exist yet.
+
+| row | figure | limit | corners | worst | where | source | status |
+|---|---|---|---|---|---|---|---|
+| sndr_model | model.sndr_db | >= 31.9 dB | tt, slow, fast | not measured | | | pending |
+| sndr_250_model | model.sndr_250_db | >= 31.9 dB | tt, slow, fast | not measured | | | stretch |
+| dnl_model | model.dnl_p95_lsb | <= 0.7 LSB | tt, slow, fast | not measured | | | pending |
+| inl_model | model.inl_p95_lsb | <= 0.75 LSB | tt, slow, fast | not measured | | | pending |
+| offset_trimmed | trim.offset_lsb | <= 0.5 LSB | tt, slow, fast | 0.0356 | slow | schematic | met |
+| fullscale_trimmed | trim.fullscale_lsb | <= 0.5 LSB | tt, slow, fast | 0.8761 | fast | schematic | pending |
+| offset_untrimmed | untrim.offset_lsb | printed LSB | tt | 0.0195 | tt | schematic | stretch |
+| fullscale_untrimmed | untrim.fullscale_lsb | printed LSB | tt | 0.7315 | tt | schematic | stretch |
+| preamp_offset_sigma | slice.offset_mv | <= 1.5 mV | tt, slow, fast | 1.174 | fast, sigma of 60 samples | schematic | met |
+| wake_up | wake.settle_ns | <= 100 ns | tt, slow, fast | 52.5 | slow | schematic | met |
+| power | adc.power_mw | <= 12 mW | tt | 10.46 | tt | schematic | met |
+| pd_current | pd.current_ua | <= 20 uA | tt, slow, fast | 19.13 | fast temp=85 | schematic | met |
+| function_tt | adc.sndr_db | >= 31.9 dB | tt | 35.76 | tt | schematic | met |
+| function | adc.sndr_db | >= 31.9 dB | tt, slow, fast | 33.96 | slow | schematic | met |
+| model_agreement | adc.agree_db | <= 2 dB | tt | not measured | | | pending |
+| encoder_bench | logic.failures | <= 0 | tt | not measured | | | pending |
+| encoder_reset | logic.reset_unknowns | <= 0 | tt | not measured | | | pending |
+| encoder_route | flow.violations | <= 0 | tt | not measured | | | pending |
+| encoder_setup | flow.setup_slack_ns | >= 0 ns | tt | not measured | | | pending |
+| encoder_hold | flow.hold_slack_ns | >= 0 ns | tt | not measured | | | pending |
+| encoder_period | flow.period_ns | <= 5 ns | tt | not measured | | | pending |
+| encoder_derate | flow.derate_pct | >= 5 % | tt | not measured | | | pending |
+| preamp_gain | preamp.gain | >= 3.5 | tt | 4.617 | tt | schematic | met |
+| preamp_saturation | preamp.sat_margin_mv | >= 0 mV | tt | 128.6 | tt | schematic | met |
+| trim_step | ladder.trim_step_top_lsb | <= 0.125 LSB | tt | 0.1161 | tt | schematic | met |
+| trim_range | ladder.trim_range_top_at_0_lsb | >= 3 LSB | tt | 4.197 | tt | schematic | met |
+| vcmo_hold | ladder.vcmo_pd_shift_abs_mv | <= 5 mV | tt | 0.4345 | tt | schematic | met |
+| bias_recovery | bias.recovery_ns | <= 20 ns | tt | 40.36 | tt | schematic | pending |
+| vbn_time_constant | bias.vbn_tau_ns | <= 5 ns | tt | 4.214 | tt | schematic | met |
+| preamp_low_supply | preamp.sat_margin_mv | >= 0 mV | fast | -31.87 | fast vdd=1.08 | schematic | pending |
+| array_ends | array_ends.end_error_worst_lsb | <= 0.1 LSB | tt | 0.07036 | tt | schematic | met |
+| th_settling | th.settle_ps | <= 1650 ps | tt | 1315 | tt | schematic | met |
+| th_drift | th.drift_mv | <= 3.1 mV | tt | 3.458 | tt | schematic | pending |
+| th_hd3 | th.hd3_dbc | <= -45 dBc | tt | -74.96 | tt | schematic | met |
+| th_on_resistance | th.ron_ohm | <= 25 ohm | tt | 8.402 | tt | schematic | met |
+| th_stress | th.stress_v | <= 1.5 V | tt | 1.365 | tt | schematic | met |
+| latch_decision | latch.decision_ps | <= 200 ps | tt | 261.1 | tt | schematic | pending |
+| latch_kickback | latch.kickback_mv | <= 5 mV | tt | 363.3 | tt | schematic | pending |
+| clock_track_delay | clkgen.trk_rise_ps | >= 300 and <= 600 ps | tt | 543.9 | tt | schematic | met |
+
+The converter's SNDR on its 64-sample record is 35.8 dB at tt, 34.0 dB at slow and 37.0 dB at fast;
+power at tt is 10.46 mW, of which 9.46 mW is drawn by the transistors and 1.0 mW is the encoder's
+planning estimate (the encoder runs as RTL and draws nothing in simulation). The full-scale error is
+that of the mid trim codes: the trim procedure that chooses codes is not built yet.
+
+![spectrum at tt](docs/spectrum_tt.png)
 
 ## Running it
 
@@ -85,10 +138,10 @@ with one thread, KLU and the trapezoidal method, saving only the output bits and
 | cost of one clock cycle at tt, four runs side by side | about 15 s | a 25 ns transient of the converter with `rusage`, 2026-12-20 |
 | cost of one clock cycle in the `adc` bench at tt, eight runs side by side | 23 s (74 cycles in 28.8 min) | `signoff sim signoff/cieflax.toml adc --corner tt`, 2026-12-20 |
 | the same at slow and fast | 30.7 and 27.9 min a run | `signoff sim ... adc --corner slow` and `--corner fast` |
-| CI's wall time on 8 cores | CI_WALL | `bash .ci/run` on a clean clone, 2026-12-20 |
+| CI's wall time on 8 cores | 59 min (3,537 s) | `bash .ci/run` on a clean clone, 2026-12-20 |
 
-The longest run is the vernier-ramp bench (`trim`, 86 samples and two cycles of latency): about 35 minutes
-with eight runs side by side. CI aims at 30 minutes; it does not meet that aim with three corners of four
+The longest runs are the vernier-ramp benches (`trim` and `untrim`, 90 samples and two cycles of latency),
+about 35 minutes each with eight runs side by side. CI aims at 30 minutes; it does not meet that aim with three corners of four
 whole-converter benches on 8 cores, and the figure above is what it took.
 
 The spectrum in `docs/spectrum_tt.png` is drawn by `cieflax/plot_spectrum.py` from the codes of the `adc`
