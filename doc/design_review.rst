@@ -3,7 +3,8 @@ Design review
 
 The first review of the plan (R1 to R9) is kept in ``docs/review.md``. A second review of the plan and the
 specification followed, again by reading. Each of its cases below was run on the shortest bench that
-shows it, at the corner or crossing named, and the table gives what that run found.
+shows it, at the corner or crossing named, and the table gives what that run found. Every figure is
+from the schematic, made with ``signoff sim`` of the named bench on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
