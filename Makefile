@@ -1,9 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PACKAGES = numpy scipy matplotlib pytest
 GENERATED = cir/preamp_array.sp cir/ladder.sp cir/cieflax_adc.sp cir/preamp_slice7.sp
 
-.PHONY: all netlists demo check test signoff pending clean
+.PHONY: all deps netlists demo check test signoff pending clean trim converged seeds
 
 all: netlists cosim
 
@@ -14,19 +15,40 @@ netlists: $(GENERATED)
 $(GENERATED) &: tools/netlists.py
 	$(PYTHON) tools/netlists.py cir
 
+# the python packages that the benches, the plots and the tests import
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES) \
+	  || $(PYTHON) -m pip install -q --disable-pip-version-check --break-system-packages $(PACKAGES)
+
 # the converter at tt on a 97 MHz sine: SNDR, ENOB, power and a spectrum plot
-demo: all
+demo: deps all
 	$(SIGNOFF) sim signoff/cieflax.toml adc --corner tt
 	$(PYTHON) -m cieflax.plot_spectrum build/signoff/cieflax.sim.adc/spec/adc/tt/codes.txt docs/spectrum_tt.png
 
-test: all
+# the production trim at tt: a tester histogram on transistors at the mid codes, then the codes that
+# the trim procedure picks from it (both files generated, naming their run)
+trim: deps all
+	$(SIGNOFF) sim signoff/cieflax.toml histogram --corner tt
+	cp build/signoff/cieflax.sim.histogram/spec/histogram/tt/histogram.csv trim/histogram_tt.csv
+	$(PYTHON) -m cieflax.trim trim/histogram_tt.csv trim/steps_tt.csv --write trim/codes.toml \
+	  --run "make trim: signoff sim signoff/cieflax.toml histogram --corner tt, $$(date +%F)"
+
+# outside CI: the adc bench at tt with reltol 1e-4 against CI's 1e-3, for the numerics of the converter
+converged: deps all
+	CIEFLAX_RELTOL=1e-4 $(SIGNOFF) sim signoff/cieflax.toml adc --corner tt | tee build/converged.txt
+
+# outside CI: the adc bench at tt with three fixed mismatch seeds, the transistor reference for the model
+seeds: deps all
+	$(SIGNOFF) sim signoff/cieflax.toml adc --corner tt --samples 3 | tee build/seeds.txt
+
+test: deps all
 	$(PYTHON) -m pytest -q tests
 
 pending:
 	@echo "signoff/pending (rows not met yet, parts not built yet):"
 	@cat signoff/pending
 
-signoff: all
+signoff: deps all
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

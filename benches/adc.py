@@ -4,12 +4,10 @@ import sys
 
 from cieflax import spectrum, testbench, trimcodes
 
-WARM_UP = 8
+WARM_UP = 1
 SAMPLES = 64
 SIGNAL_BIN = 31
 AMPLITUDE = 0.377
-# the encoder runs as rtl and draws nothing here: the plan's estimate stands in until the flow reports it
-ENCODER_MW = 1.0
 
 
 def main():
@@ -20,15 +18,22 @@ def main():
     record, rising = testbench.simulate(run, corner, minutes=55)
     words = testbench.codes(record, rising, corner["vddd"])[WARM_UP:WARM_UP + SAMPLES]
     result = spectrum.analyse(words, SIGNAL_BIN)
-    watts = testbench.power(record, corner, rising[WARM_UP], rising[WARM_UP + SAMPLES])
+    start, stop = rising[WARM_UP], rising[WARM_UP + SAMPLES]
+    watts = testbench.power(record, corner, start, stop)
+    # the supplies carry the encoder's planned charge, drawn by the bench; the rest is the transistors'
+    encoder = testbench.encoder_charge(corner["vddd"]) * corner["vddd"] / testbench.PERIOD
+    analog_droop, digital_droop = testbench.droop(record, corner, start, stop)
     (corner["folder"] / "codes.txt").write_text("\n".join(str(word) for word in words) + "\n")
     print(f"* schematic of the whole converter, encoder rtl in the loop; trim codes {top} and {bottom}")
     print(f"sndr_db = {result.sndr_db:.3f}")
     print(f"enob = {result.enob:.3f}")
     print(f"sfdr_db = {result.sfdr_db:.3f}")
-    print(f"power_transistor_mw = {watts * 1e3:.4f}")
-    print(f"power_encoder_estimate_mw = {ENCODER_MW:.4f}")
-    print(f"power_mw = {watts * 1e3 + ENCODER_MW:.4f}")
+    print(f"power_transistor_mw = {(watts - encoder) * 1e3:.4f}")
+    print(f"power_encoder_estimate_mw = {encoder * 1e3:.4f}")
+    print(f"power_mw = {watts * 1e3:.4f}")
+    print(f"droop_vdda_mv = {analog_droop * 1e3:.2f}")
+    print(f"droop_vddd_mv = {digital_droop * 1e3:.2f}")
+    print(f"cycles = {run.simulated_cycles():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,11 @@
 cieflax power-down current, whole converter, clock running (schematic)
 .include ../cir/preamp_array.sp
 .include ../cir/cieflax_adc.sp
+.include ../benches/package.sp
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+vdda vdda_s 0 {vdd}
+vddd vddd_s 0 {vddd}
+xpackage vdda_s vddd_s vdda vssa vddd vssd package
 vrefp vrefp_s 0 0.952
 rrefp vrefp_s vrefp 10
 vrefn vrefn_s 0 0.428
@@ -26,18 +28,21 @@ vrst rst_n 0 {vddd}
 vtrim trim 0 0
 
 xadc vinp vinn vcmo vrefp vrefn ibias clk pd rst_n trim trim trim trim trim trim trim trim trim trim trim trim
-+ d0 d1 d2 d3 d4 d5 vdda 0 vddd 0 cieflax_adc
++ d0 d1 d2 d3 d4 d5 vdda vssa vddd vssd cieflax_adc
 
 .option klu method=gear reltol=1e-3
 .control
-tran 100p 50n
-* every source counts: supplies, references and the bias pin
-meas tran ianalog avg i(vdda) from=20n to=50n
-meas tran idigital avg i(vddd) from=20n to=50n
-meas tran itop avg i(vrefp) from=20n to=50n
-meas tran ibottom avg i(vrefn) from=20n to=50n
-meas tran ireference avg i(vbias) from=20n to=50n
-let transistors_ua = (abs(ianalog) + abs(idigital) + abs(itop) + abs(ibottom) + abs(ireference)) * 1e6
+tran 100p 20n
+* every source counts what it delivers: supplies, references and the bias pin. A current that runs
+* from VREFP to VREFN inside the macro (the vcmo hold divider) is delivered once, by VREFP; VREFN sinks it
+meas tran ianalog avg i(vdda) from=10n to=20n
+meas tran idigital avg i(vddd) from=10n to=20n
+meas tran itop avg i(vrefp) from=10n to=20n
+meas tran ibottom avg i(vrefn) from=10n to=20n
+meas tran ireference avg i(vbias) from=10n to=20n
+let delivered = (abs(ianalog) - ianalog + abs(idigital) - idigital + abs(itop) - itop) / 2
+let delivered = delivered + (abs(ibottom) - ibottom + abs(ireference) - ireference) / 2
+let transistors_ua = delivered * 1e6
 * the encoder is rtl here and draws nothing: its leakage is a planning estimate until the flow reports it
 let encoder_ua = 1
 let current_ua = transistors_ua + encoder_ua

@@ -1,37 +1,34 @@
-"""Offset and full-scale error from a vernier ramp (schematic): trimmed codes, or the mid codes with --untrimmed."""
+"""Offset and full-scale error after trim from a vernier ramp over the two ends of the range (schematic)."""
 
-import argparse
 import sys
+
+import numpy as np
 
 from cieflax import testbench, transitions, trimcodes
 
 STEPS = 83
-START = -34.0
-STOP = 34.0
+TRANSITIONS_EACH = 14
+WARM_UP = 1
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--untrimmed", action="store_true", help="mid codes 32 and 32")
-    untrimmed = parser.parse_args().untrimmed
     corner = testbench.environment()
-    top, bottom = (32, 32) if untrimmed else trimcodes.read()
-    inputs = transitions.vernier_ramp(START, STOP, STEPS)
-    samples = len(inputs)
-    lsb = testbench.LSB
-    step = (inputs[1] - inputs[0]) * lsb
-    # a continuous ramp, sampled on the clock's rising edges, passes through each vernier point
-    source = testbench.ramp(inputs[0] * lsb, inputs[0] * lsb + step * samples, samples)
-    run = testbench.Run(cycles=samples + testbench.LATENCY, input_source=source, trim_top=top, trim_bottom=bottom,
-                        name="untrim" if untrimmed else "trim")
-    record, rising = testbench.simulate(run, corner, minutes=85)
-    words = testbench.codes(record, rising, corner["vddd"])[:samples]
-    fit = transitions.offset_full_scale(inputs, words)
-    print(f"* schematic; vernier ramp of {samples} samples, step 64/{STEPS} lsb; trim codes {top} and {bottom}")
+    top, bottom = trimcodes.read()
+    inputs = transitions.end_regions(TRANSITIONS_EACH, STEPS)
+    # the first sample repeats as warm-up, while the operating point's tail settles
+    levels = np.concatenate([np.full(WARM_UP, inputs[0]), inputs]) * testbench.LSB
+    run = testbench.Run(cycles=levels.size + testbench.LATENCY, input_source=testbench.sampled_ramp(levels),
+                        trim_top=top, trim_bottom=bottom, name="trim")
+    record, rising = testbench.simulate(run, corner, minutes=40)
+    words = testbench.codes(record, rising, corner["vddd"])[WARM_UP:WARM_UP + inputs.size]
+    fit = transitions.offset_full_scale_ends(inputs, words, TRANSITIONS_EACH)
+    print(f"* schematic; vernier ramp of {inputs.size} samples, step 64/{STEPS} lsb, over transitions 1-"
+          f"{TRANSITIONS_EACH} and {64 - TRANSITIONS_EACH}-63; trim codes {top} and {bottom}")
     print(f"offset_signed_lsb = {fit.offset_lsb:.4f}")
     print(f"fullscale_signed_lsb = {fit.full_scale_lsb:.4f}")
     print(f"offset_lsb = {abs(fit.offset_lsb):.4f}")
     print(f"fullscale_lsb = {abs(fit.full_scale_lsb):.4f}")
+    print(f"cycles = {run.simulated_cycles():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,33 +1,40 @@
-"""Wake-up: codes after power-down release against an identical run that never enters power-down (schematic)."""
+"""Wake-up: codes after power-down release against the settled code of a run that never enters power-down (schematic)."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from cieflax import settling, testbench, trimcodes
 
 ASLEEP = 20e-9
-CYCLES = 30
+# release a third of a period after a rising edge, so the bias and ladder wake at no favoured phase
+RELEASE_PHASE = 1.7e-9
+AWAKE_CYCLES = 20
+REFERENCE_CYCLES = 7
 LEVEL = 0.75 * 0.4
 
 
 def main():
     corner = testbench.environment()
     top, bottom = trimcodes.read()
-    release = testbench.FIRST_EDGE + ASLEEP
-    cycles = int(ASLEEP / testbench.PERIOD) + CYCLES + testbench.LATENCY
+    release = testbench.FIRST_EDGE + ASLEEP + RELEASE_PHASE
     # the input rises to its level before the first sample, so the operating point at zero input,
     # which converges at every corner, starts both runs
     source = f"pwl(0 0 2n {LEVEL})"
-    woken = testbench.Run(cycles=cycles, input_source=source, trim_top=top, trim_bottom=bottom,
+    woken = testbench.Run(cycles=int(ASLEEP / testbench.PERIOD) + AWAKE_CYCLES + testbench.LATENCY,
+                          input_source=source, trim_top=top, trim_bottom=bottom,
                           power_down=((0.0, 1), (release, 0)), name="wake")
-    awake = testbench.Run(cycles=cycles, input_source=source, trim_top=top, trim_bottom=bottom, name="awake")
-    record, rising = testbench.simulate(woken, corner, minutes=28)
-    reference, reference_rising = testbench.simulate(awake, corner, minutes=28)
+    awake = testbench.Run(cycles=REFERENCE_CYCLES, input_source=source, trim_top=top, trim_bottom=bottom, name="awake")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(testbench.simulate, run, corner, 20) for run in (woken, awake)]
+        (record, rising), (reference, reference_rising) = [run.result() for run in runs]
     times = testbench.sample_times(rising)[testbench.LATENCY:]
     words = testbench.codes(record, rising, corner["vddd"])
-    settled = testbench.codes(reference, reference_rising, corner["vddd"])
-    seconds = settling.settling_time(times, words, times, settled, release)
-    print(f"* schematic; release at {release * 1e9:.1f} ns, input {LEVEL} V differential, settled code {settled[-1]}")
+    settled = settling.settled_code(testbench.codes(reference, reference_rising, corner["vddd"]))
+    seconds = settling.settling_time(times, words, times, [settled] * len(times), release)
+    print(f"* schematic; release at {release * 1e9:.1f} ns, input {LEVEL} V differential, settled code {settled:.0f} "
+          f"from a {REFERENCE_CYCLES}-cycle run that never enters power-down")
     print(f"settle_ns = {seconds * 1e9:.3f}")
+    print(f"cycles = {woken.simulated_cycles() + awake.simulated_cycles():.1f}")
 
 
 if __name__ == "__main__":

@@ -36,3 +36,16 @@ def settling_time(times, codes, reference_times, reference_codes, release, toler
                          "not settled in the run")
     settled = failed[-1] + 1 if failed.size else 0
     return times[settled] - release
+
+
+def settled_code(codes, last=4):
+    """the code that a run with a steady input holds over its last codes; raises unless they agree"""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or not last >= 1 or codes.size < last:
+        raise ValueError(f"{codes.size} codes: need a 1-d record of at least {last}")
+    if not np.all(np.isfinite(codes)):
+        raise ValueError("codes hold a value that is not finite")
+    tail = codes[-last:]
+    if np.ptp(tail) > 0:
+        raise ValueError(f"the reference is not steady over its last {last} codes: {tail.astype(int).tolist()}")
+    return tail[0]

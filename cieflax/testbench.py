@@ -4,6 +4,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,7 @@ from cieflax import records
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 5e-9
-FIRST_EDGE = 5e-9
+FIRST_EDGE = 2.5e-9
 EDGE = 50e-12
 JITTER = 1e-12
 CLOCK_SEED = 20261220
@@ -26,6 +27,10 @@ VREFN = 0.428
 VCMO_LOAD = 1e-12
 IBIAS = 5e-6
 SUPPLIES = ("vdda", "vddd", "vrefp", "vrefn", "vbias")
+# the encoder's planned power at 1.2 V and 200 MS/s, until the flow reports its own
+ENCODER_MW = 1.0
+ENCODER_VOLTS = 1.2
+ENCODER_PULSE = 400e-12
 
 
 @dataclasses.dataclass
@@ -40,13 +45,20 @@ class Run:
     clock_seed: int = CLOCK_SEED
     name: str = "run"
 
+    def stop_time(self):
+        return FIRST_EDGE + PERIOD * self.cycles + PERIOD / 2 + 0.2e-9
+
+    def simulated_cycles(self):
+        """length of the transient in clock periods, the unit of the converter benches' cost"""
+        return self.stop_time() / PERIOD
+
 
 def environment():
     """Corner facts that signoff hands a command bench."""
     try:
         return {"vdd": float(os.environ["SIGNOFF_VDD"]), "vddd": float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"])),
                 "header": Path(os.environ["SIGNOFF_HEADER"]), "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-                "folder": Path(os.environ["SIGNOFF_DIR"])}
+                "folder": Path(os.environ["SIGNOFF_DIR"]), "name": os.environ.get("SIGNOFF_CORNER", "")}
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
 
@@ -80,31 +92,58 @@ def digital_pwl(points, high):
     return pwl(wave)
 
 
+def encoder_charge(vddd):
+    """charge (C) that the encoder's planned power draws from vddd in one cycle, scaled as C V"""
+    return ENCODER_MW * 1e-3 / (ENCODER_VOLTS * ENCODER_VOLTS / PERIOD) * vddd
+
+
+def encoder_pwl(rising, vddd):
+    """triangles of the encoder's charge, starting 100 ps after each rising edge and 400 ps wide"""
+    peak = 2 * encoder_charge(vddd) / ENCODER_PULSE
+    points = [(0.0, 0.0)]
+    for edge in rising:
+        start = edge + 100e-12
+        points += [(start, 0.0), (start + ENCODER_PULSE / 2, peak), (start + ENCODER_PULSE, 0.0)]
+    return pwl(points)
+
+
+def droop(record, corner, start, stop):
+    """largest fall (V) of the macro's VDDA - VSSA and VDDD - VSSD below their board supplies"""
+    time = record["time"]
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise SystemExit(f"too few points between {start} and {stop} s to read the supplies")
+    analog = corner["vdd"] - np.min((record["vdda"] - record["vssa"])[inside])
+    digital = corner["vddd"] - np.min((record["vddd"] - record["vssd"])[inside])
+    return analog, digital
+
+
 def sample_times(rising):
     """Mid-period instants after each rising edge, where the output word is steady."""
     return rising[:-1] + PERIOD / 2
 
 
-def deck(run, corner, vvp):
+def deck(run, corner, vvp, folder):
     rising, falling = clock_edges(run.cycles, run.clock_seed)
     vdd, vddd = corner["vdd"], corner["vddd"]
-    stop = rising[-1] + PERIOD / 2 + 0.2e-9
+    stop = run.stop_time()
     trims = [f"vtt{bit} trim_t{bit} 0 {vddd if run.trim_top >> bit & 1 else 0}" for bit in range(6)]
     trims += [f"vtb{bit} trim_b{bit} 0 {vddd if run.trim_bottom >> bit & 1 else 0}" for bit in range(6)]
     trim_pins = " ".join([f"trim_t{bit}" for bit in range(6)] + [f"trim_b{bit}" for bit in range(6)])
     converter = (ROOT / "cir/cieflax_adc.sp").read_text().replace('"$ROOT/build/cosim/encoder.vvp"', f'"{vvp.name}"')
-    (corner["folder"] / "cieflax_adc.sp").write_text(converter)
+    (folder / "cieflax_adc.sp").write_text(converter)
     text = f"""* cieflax whole converter, {run.name}
 .include {corner['header']}
 .include {corner['netlist']}
 .include {ROOT / 'cir/preamp_array.sp'}
 .include cieflax_adc.sp
 
-* supplies and references through their package and board resistance
+.include {ROOT / 'benches/package.sp'}
+
+* supplies through the package, references through their board resistance
 vdda vdda_s 0 {vdd}
-rdda vdda_s vdda 0.2
 vddd vddd_s 0 {vddd}
-rddd vddd_s vddd 0.2
+xpackage vdda_s vddd_s vdda vssa vddd vssd package
 vrefp vrefp_s 0 {VREFP}
 rrefp vrefp_s vrefp {REFERENCE_OHMS}
 vrefn vrefn_s 0 {VREFN}
@@ -130,15 +169,19 @@ vrst rst_s 0 pwl(0 0 1n 0 1.05n {vddd})
 rrst rst_s rst_n 50
 {chr(10).join(trims)}
 
-xadc vinp vinn vcmo vrefp vrefn ibias clk pd rst_n {trim_pins} d0 d1 d2 d3 d4 d5 vdda 0 vddd 0 cieflax_adc
+* the encoder runs as rtl and draws nothing: its planned charge a cycle is drawn from vddd just after
+* each rising edge, as its registers and logic switch
+iencoder vddd vssd pwl({encoder_pwl(rising, vddd)})
 
-.option klu method=trap reltol=1e-3 abstol=1e-9 vntol=50u
+xadc vinp vinn vcmo vrefp vrefn ibias clk pd rst_n {trim_pins} d0 d1 d2 d3 d4 d5 vdda vssa vddd vssd cieflax_adc
+
+.option klu method=trap reltol={os.environ.get("CIEFLAX_RELTOL", "1e-3")} abstol=1e-9 vntol=50u
 .control
 set wr_singlescale
 set wr_vecnames
-save d0 d1 d2 d3 d4 d5 clk i(vdda) i(vddd) i(vrefp) i(vrefn) i(vbias)
-tran 50p {stop:.6e}
-wrdata {run.name}.txt d0 d1 d2 d3 d4 d5 clk i(vdda) i(vddd) i(vrefp) i(vrefn) i(vbias)
+save d0 d1 d2 d3 d4 d5 clk vdda vssa vddd vssd i(vdda) i(vddd) i(vrefp) i(vrefn) i(vbias)
+tran 200p {stop:.6e}
+wrdata {run.name}.txt d0 d1 d2 d3 d4 d5 clk vdda vssa vddd vssd i(vdda) i(vddd) i(vrefp) i(vrefn) i(vbias)
 .endc
 .end
 """
@@ -149,22 +192,27 @@ ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\)
 
 
 def simulate(run, corner, minutes=60):
-    """Run ngspice in the bench folder. Returns the records and the rising clock edges."""
-    folder = corner["folder"]
+    """Run ngspice in a folder of the run's own name. Returns the records and the rising clock edges."""
+    folder = corner["folder"] / run.name
+    folder.mkdir(exist_ok=True)
     vvp = folder / "encoder.vvp"
     if not vvp.exists():
         built = ROOT / "build/cosim/encoder.vvp"
         if not built.exists():
             raise SystemExit(f"{built} is missing: run make first")
         vvp.symlink_to(built)
-    text, rising = deck(run, corner, vvp)
+    text, rising = deck(run, corner, vvp, folder)
     (folder / f"{run.name}.sp").write_text(text)
     log = folder / f"{run.name}.log"
+    started = time.monotonic()
     done = subprocess.run(["ngspice", "-b", f"{run.name}.sp", "-o", log.name], cwd=folder, timeout=minutes * 60,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     trouble = ERROR.findall(log.read_text(errors="replace")) if log.exists() else ["no log"]
     if done.returncode or trouble:
         raise SystemExit(f"ngspice failed on {run.name} (exit {done.returncode}, {trouble[:2]}); see {log}")
+    seconds = time.monotonic() - started
+    print(f"* run {run.name}: {run.simulated_cycles():.1f} cycles in {seconds:.0f} s, "
+          f"{seconds / run.simulated_cycles():.1f} s a cycle", flush=True)
     return records.read_wrdata(folder / f"{run.name}.txt"), rising
 
 
@@ -190,6 +238,25 @@ def sine(amplitude, signal_bin, samples):
     """Differential input sine, coherent with the clock, zero phase at the first sampling edge."""
     frequency = signal_bin / samples / PERIOD
     return f"sin(0 {amplitude:.6g} {frequency:.9g} 0 0 {-360 * frequency * FIRST_EDGE:.9g})"
+
+
+def sampled_ramp(levels, jump=0.5e-9):
+    """Differential input that is at levels[n] (V) at the n-th sampling edge.
+
+    Between neighbouring samples it ramps; where it steps by more than twice the median step it jumps
+    just after the edge, while the T/H holds, so that the next track phase sees a settled input."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.ndim != 1 or levels.size < 2 or not np.all(np.isfinite(levels)):
+        raise ValueError("need at least two finite levels")
+    steps = np.abs(np.diff(levels))
+    typical = np.median(steps)
+    edges = FIRST_EDGE + PERIOD * np.arange(levels.size)
+    points = [(0.0, levels[0])]
+    for n, level in enumerate(levels):
+        if n and steps[n - 1] > 2 * typical:
+            points.append((edges[n - 1] + jump, level))
+        points.append((edges[n], level))
+    return f"pwl({pwl(points)})"
 
 
 def ramp(start, stop, cycles):

@@ -78,3 +78,58 @@ def fit_line(levels):
 def offset_full_scale(inputs, codes):
     """offset and full-scale error (LSB) from a ramp's inputs (LSB, 0 at mid scale) and codes"""
     return fit_line(transition_levels(inputs, codes))
+
+
+def end_regions(transitions_each, steps_per_full_scale, margin_lsb=2.0, phase=0.0):
+    """two vernier ramps (LSB), each over transitions_each transitions at one end, on one vernier grid"""
+    # both regions lie on the grid of a single ramp, so the measured transitions keep distinct phases
+    if not 1 <= transitions_each <= MID - 1:
+        raise ValueError(f"{transitions_each} transitions at each end: need 1 .. {MID - 1}")
+    if not margin_lsb > 0:
+        raise ValueError(f"margin {margin_lsb} LSB is not positive")
+    start = -MID - margin_lsb + 1 - phase
+    full = vernier_ramp(start, MID + margin_lsb - 1, steps_per_full_scale)
+    reach = STEPS[transitions_each - 1] + margin_lsb
+    return np.concatenate([full[full <= reach], full[full >= -reach]])
+
+
+def end_levels(inputs, codes, transitions_each):
+    """levels (LSB) of transitions 1 .. m and 64 - m .. 63 from samples of two end regions
+
+    A level counts only where the codes step between two neighbouring samples of the grid."""
+    order = np.argsort(inputs)
+    inputs, codes = _rising(np.asarray(inputs, dtype=float)[order], np.asarray(codes)[order])
+    if np.any(np.diff(codes) < 0):
+        first = np.flatnonzero(np.diff(codes) < 0)[0]
+        raise ValueError(f"codes fall from {codes[first]} to {codes[first + 1]} at {inputs[first + 1]:g} LSB")
+    grid = np.min(np.diff(inputs))
+    wanted = np.concatenate([np.arange(1, transitions_each + 1), np.arange(CODES - transitions_each, CODES)])
+    levels = []
+    for k in wanted:
+        above = np.flatnonzero(codes >= k)
+        if above.size == 0 or above[0] == 0:
+            raise ValueError(f"transition {k} missing: codes {codes.min()} .. {codes.max()}")
+        first = above[0]
+        if inputs[first] - inputs[first - 1] > 1.01 * grid:
+            raise ValueError(f"transition {k} falls between {inputs[first - 1]:g} and {inputs[first]:g} LSB, "
+                             "outside the ramp's regions")
+        levels.append((inputs[first - 1] + inputs[first]) / 2)
+    return wanted, np.array(levels)
+
+
+def fit_subset(transitions, levels):
+    """offset and full-scale error (LSB) of the least-squares line through a symmetric set of transitions"""
+    transitions = np.asarray(transitions)
+    levels = np.asarray(levels, dtype=float)
+    steps = transitions - MID
+    if transitions.shape != levels.shape or transitions.size < 2 or not np.all(np.isfinite(levels)):
+        raise ValueError("need as many finite levels as transitions, at least two")
+    if np.sum(steps) != 0 or len(set(transitions.tolist())) != transitions.size:
+        raise ValueError("transitions must be distinct and symmetric about mid scale")
+    slope = np.sum(steps * levels) / np.sum(steps ** 2)
+    return Fit(np.mean(levels), (MID - 1) * (slope - 1), levels)
+
+
+def offset_full_scale_ends(inputs, codes, transitions_each):
+    """offset and full-scale error (LSB) from the two end regions of a vernier ramp"""
+    return fit_subset(*end_levels(inputs, codes, transitions_each))

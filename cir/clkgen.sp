@@ -1,4 +1,4 @@
-.subckt clkgen CLK PD PHI_TRK CLKL CLKD EQB VDDD VSSD
+.subckt clkgen CLK PD PD_A PHI_TRK CLKL CLKD EQB VDDD VSSD VDDA VSSA
 * input gate: a = nor(clk, pd)
 XM1 A CLK VSSD VSSD sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM2 A PD VSSD VSSD sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -20,15 +20,21 @@ XM14 D1 A VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XC1 D1 VSSD cap_cmim w=5.5u l=5.5u
 XM15 ADEL D1 VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XM16 ADEL D1 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* track phase: phi_trk = a and adel; clk rising reaches it in three gates
-XM17 TN ADEL X3 VSSD sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XM18 X3 A VSSD VSSD sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XM19 TN A VDDD VDDD sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM20 TN ADEL VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM21 PHI_TRK TN VSSD VSSD sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XM22 PHI_TRK TN VDDD VDDD sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* sampling path on vdda, away from the latches' and encoder's current at the rising edge:
+* its own input gate, a_s = nor(clk, pd_a), then phi_trk = a_s and adel, three gates from the pin
+XMS1 A_S CLK VSSA VSSA sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMS2 A_S PD_A VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMS3 X4 PD_A VDDA VDDA sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMS4 A_S CLK X4 VDDA sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+* adel arrives from vddd; it only releases the track phase, so its level does not time the sample
+XM17 TN ADEL X3 VSSA sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM18 X3 A_S VSSA VSSA sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XM19 TN A_S VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM20 TN ADEL VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM21 PHI_TRK TN VSSA VSSA sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XM22 PHI_TRK TN VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * preamp equalizer, low while tracking: 65 small pmos gates and wire, about 0.3 pf;
 * it follows phi_trk by one gate, so the outputs are released just after the sample is taken
-XM23 EQB PHI_TRK VSSD VSSD sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM24 EQB PHI_TRK VDDD VDDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM23 EQB PHI_TRK VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM24 EQB PHI_TRK VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 .ends clkgen

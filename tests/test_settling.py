@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cieflax.settling import settling_time
+from cieflax.settling import settled_code, settling_time
 
 PERIOD = 5e-9
 TIMES = 2e-9 + PERIOD * np.arange(40)
@@ -58,3 +58,21 @@ def test_unequal_errors_in_either_order(errors):
 def test_bad_records_raise(times, codes, reference_times, reference_codes, release, message):
     with pytest.raises(ValueError, match=message):
         settling_time(times, codes, reference_times, reference_codes, release, 1)
+
+
+def test_settled_code_of_a_steady_tail():
+    assert settled_code([0, 3, 47, 48, 48, 48, 48]) == 48
+    assert settled_code([0, 3, 47, 51, 51], last=2) == 51
+
+
+@pytest.mark.parametrize("codes", [[48, 48, 48, 49], [49, 48, 48, 48], [48, 48, 47, 48]])
+def test_settled_code_refuses_a_moving_tail(codes):
+    with pytest.raises(ValueError, match="not steady"):
+        settled_code(codes)
+
+
+@pytest.mark.parametrize("codes, message", [([48, 48, 48], "at least 4"), ([48, np.nan, 48, 48], "not finite"),
+                                            ([[48, 48], [48, 48]], "1-d")])
+def test_settled_code_refuses_a_bad_record(codes, message):
+    with pytest.raises(ValueError, match=message):
+        settled_code(codes)

@@ -3,7 +3,8 @@ import itertools
 import numpy as np
 import pytest
 
-from cieflax.transitions import STEPS, fit_line, offset_full_scale, transition_levels, vernier_ramp
+from cieflax.transitions import (STEPS, end_regions, fit_line, fit_subset, offset_full_scale, offset_full_scale_ends,
+                                 transition_levels, vernier_ramp)
 
 
 def quantize(inputs, thresholds):
@@ -107,3 +108,85 @@ def test_bad_ramp_raises(inputs, codes, message):
 def test_fit_needs_63_levels():
     with pytest.raises(ValueError, match="63 finite"):
         fit_line(STEPS[:-1])
+
+
+EACH = 14  # transitions at each end, as benches/trim.py measures them
+
+
+def test_end_regions_share_one_vernier_grid():
+    inputs = end_regions(EACH, 83)
+    steps = np.diff(inputs) / (64 / 83)
+    assert np.allclose(steps, np.round(steps)) and np.count_nonzero(np.round(steps) > 1) == 1
+    assert inputs[0] < -33 + 1e-9 and inputs[-1] > 33 - 64 / 83
+    assert np.max(inputs[inputs < 0]) >= STEPS[EACH - 1] + 2 - 64 / 83
+    assert np.all(np.abs(inputs) >= STEPS[-EACH] - 2)
+
+
+@pytest.mark.parametrize("offset, full_scale", list(itertools.product([0.3, -0.3], [0.3, -0.3])))
+@pytest.mark.parametrize("phase", [0, 0.17, 0.39, 0.61, 0.83])
+def test_end_fit_recovers_offset_and_full_scale(offset, full_scale, phase):
+    inputs = end_regions(EACH, 83, phase=phase * 64 / 83)
+    fit = offset_full_scale_ends(inputs, quantize(inputs, thresholds(offset, full_scale)), EACH)
+    # the whole ramp holds 0.02 LSB here; 28 levels on a 0.77 LSB grid hold about 0.04
+    assert fit.offset_lsb == pytest.approx(offset, abs=0.05)
+    assert fit.full_scale_lsb == pytest.approx(full_scale, abs=0.08)
+
+
+def test_end_fit_matches_the_whole_fit_on_a_straight_line():
+    drawn = thresholds(0.21, -0.37)
+    transitions = np.concatenate([np.arange(1, EACH + 1), np.arange(64 - EACH, 64)])
+    fit = fit_subset(transitions, drawn[transitions - 1])
+    assert fit.offset_lsb == pytest.approx(0.21) and fit.full_scale_lsb == pytest.approx(-0.37)
+
+
+def test_end_fit_scatter_p95():
+    rng = np.random.default_rng(1241)
+    errors = []
+    for _ in range(300):
+        drawn = STEPS + 0.14 * rng.standard_normal(STEPS.size)
+        inputs = end_regions(EACH, 83, phase=rng.uniform(0, 64 / 83))
+        fit = offset_full_scale_ends(inputs, quantize(inputs, drawn), EACH)
+        truth = fit_line(drawn)
+        errors.append([fit.offset_lsb - truth.offset_lsb, fit.full_scale_lsb - truth.full_scale_lsb])
+    p95 = np.percentile(np.abs(errors), 95, axis=0)
+    print(f"{EACH} transitions at each end, N = 83, 0.14 LSB scatter, 300 draws, p95 error against the whole "
+          f"fit of the drawn thresholds: offset = {p95[0]:.3f} LSB, full scale = {p95[1]:.3f} LSB")
+    assert p95[0] < 0.1 and p95[1] < 0.15
+
+
+def test_end_fit_sees_a_swapped_sign():
+    inputs = end_regions(EACH, 83)
+    up = offset_full_scale_ends(inputs, quantize(inputs, thresholds(0.4, 0.2)), EACH)
+    down = offset_full_scale_ends(inputs, quantize(inputs, thresholds(-0.4, -0.2)), EACH)
+    assert up.offset_lsb > 0.3 and down.offset_lsb < -0.3
+    assert up.full_scale_lsb > 0.1 and down.full_scale_lsb < -0.1
+
+
+@pytest.mark.parametrize("case, message", [
+    ("middle", "outside the ramp's regions"),
+    ("short", "transition 63 missing"),
+    ("falling", "codes fall"),
+])
+def test_end_fit_rejects_bad_records(case, message):
+    inputs = end_regions(EACH, 83)
+    codes = quantize(inputs, thresholds(0, 0))
+    if case == "middle":
+        return_value = offset_full_scale_ends(inputs, codes, EACH)
+        assert np.isfinite(return_value.offset_lsb)
+        with pytest.raises(ValueError, match=message):
+            offset_full_scale_ends(inputs, codes, EACH + 4)
+        return
+    if case == "short":
+        inputs, codes = inputs[:-4], codes[:-4]
+    if case == "falling":
+        codes = codes.copy()
+        codes[10] = codes[9] - 1 if codes[9] > 0 else 5
+        codes[9] = codes[10] + 1
+    with pytest.raises(ValueError, match=message):
+        offset_full_scale_ends(inputs, codes, EACH)
+
+
+@pytest.mark.parametrize("transitions", [[1, 2, 63], [1, 63, 63, 1], [5]])
+def test_fit_subset_needs_a_symmetric_set(transitions):
+    with pytest.raises(ValueError):
+        fit_subset(transitions, np.zeros(len(transitions)))

@@ -162,31 +162,48 @@ def converter():
     outs_p = " ".join(f"OUTP{k}" for k in range(UNITS))
     outs_n = " ".join(f"OUTN{k}" for k in range(UNITS))
     lines = [GENERATED, ".subckt cieflax_adc " + " ".join(ports)]
+    shifted = [f"TRIM_T{b}_A" for b in range(TRIM_BITS)] + [f"TRIM_B{b}_A" for b in range(TRIM_BITS)]
+    lines.append("\n* control pins come at vddd levels: shifted to vdda for the analog blocks")
+    for pin, vdda_pin in zip(["PD"] + trims, ["PD_A"] + shifted):
+        lines.append(f"XLS{pin} {pin} {vdda_pin} VDDA VSSA VDDD VSSD levelshift")
     lines += [
         "\n* analog front end",
-        "XTH VINP VINN VHP VHN PHI_TRK PD VDDA VSSA th",
-        f"XLADDER VREFP VREFN {taps_p} {taps_n} {' '.join(trims)} PD VCMO VDDA VSSA ladder",
-        "XBIAS IBIAS PD VBN VBP VDDP VDDA VSSA bias",
+        "XTH VINP VINN VHP VHN PHI_TRK PD_A VDDA VSSA th",
+        f"XLADDER VREFP VREFN {taps_p} {taps_n} {' '.join(shifted)} PD_A VCMO VDDA VSSA ladder",
+        "XBIAS IBIAS PD_A VBN VBP VDDP VDDA VSSA bias",
         f"XARRAY VHP VHN {taps_p} {taps_n} {outs_p} {outs_n} EQB VBN VBP VDDP VSSA preamp_array",
-        "XCLK CLK PD PHI_TRK CLKL CLKD EQB VDDD VSSD clkgen",
-        "\n* comparators; units 0 and 64 carry dummy latches held in reset",
+        "XCLK CLK PD PD_A PHI_TRK CLKL CLKD EQB VDDD VSSD VDDA VSSA clkgen",
+        "\n* comparators; units 0 and 64 carry clocked dummy latches, so the end units see the same",
+        "* kick and evaluating load as the rest",
     ]
     for k in range(1, UNITS - 1):
         lines.append(f"XL{k} OUTP{k} OUTN{k} CLKL T{k} TB{k} VDDD VSSD latch")
     for k in (0, UNITS - 1):
-        lines.append(f"XLD{k} OUTP{k} OUTN{k} VSSD TD{k} TDB{k} VDDD VSSD latch")
+        lines.append(f"XLD{k} OUTP{k} OUTN{k} CLKL TD{k} TDB{k} VDDD VSSD latch")
+    lines.append("\n* encoder inputs: a flip-flop's data pin and its wire on each t<k>, the clock root on clkd")
+    lines += [f"XCWT{k} T{k} VSSD cparasitic c=5f" for k in range(1, UNITS - 1)]
+    lines.append("XCWCD CLKD VSSD cparasitic c=100f")
     lines += [
-        "\n* on-chip decoupling, cap_cmim",
-        "XCDA VDDA VSSA cap_cmim w=70u l=70u",
+        "\n* on-chip decoupling, cap_cmim over the blocks: each supply pin's 1 nH bond wire leaves the",
+        "* charge of a cycle to the chip. vddd gives about 8 pc in 400 ps at the rising edge (latch reset,",
+        "* clocks, encoder), vdda about 6 pc (boost capacitors); half of each bank is damped through about",
+        "* 1 ohm of rppd, near the wire's impedance against the bank, so the supply does not ring from edge",
+        "* to edge",
+        "XCDA VDDA VSSA cap_cmim w=316u l=316u",
+        "XCDAD VDDA CDAD cap_cmim w=316u l=316u",
+        "XRDAD CDAD VSSA VSSA rppd w=200u l=0.5u",
         "XCDP VDDP VSSA cap_cmim w=70u l=70u",
-        "XCDD VDDD VSSD cap_cmim w=50u l=50u",
+        "XCDD VDDD VSSD cap_cmim w=365u l=365u",
+        "XCDDD VDDD CDDD cap_cmim w=365u l=365u",
+        "XRDDD CDDD VSSD VSSD rppd w=200u l=0.5u",
         "XCRP VREFP VSSA cap_cmim w=70u l=70u",
         "XCRN VREFN VSSA cap_cmim w=70u l=70u",
         "XCWCK CLKL VSSD cparasitic c=150f",
-        "\n* encoder rtl through d_cosim (icarus); bridge thresholds equal, so no unknown level",
+        "\n* encoder rtl through d_cosim (icarus); a level between 30 and 70 % of vddd is unknown, so a",
+        "* latch still undecided when the encoder samples shows up as an undecided output code",
         "ABRIDGE [RST_N CLKD " + " ".join(f"T{k}" for k in range(UNITS - 2, 0, -1)) + "] ["
         + " ".join(["DRST", "DCLK"] + [f"DT{k}" for k in range(UNITS - 2, 0, -1)]) + "] TOBIT",
-        ".model TOBIT adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p",
+        ".model TOBIT adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=10p fall_delay=10p",
         "AENCODER [" + " ".join(["DRST", "DCLK"] + [f"DT{k}" for k in range(UNITS - 2, 0, -1)]) + "] ["
         + " ".join(f"DD{b}" for b in range(5, -1, -1)) + "] ENCODER",
         '.model ENCODER d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/encoder.vvp"] delay=10p',
