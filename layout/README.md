@@ -59,6 +59,10 @@ DRC of the three cells about 1.5 min. Density and antenna rules were not run.
 | preamp_slice7 | 153.0 x 155.5 | 23,792 | clean | 117 devices, 35 ports match | 968 |
 | preamp_array | 1139.0 x 155.5 | 177,110 | clean | 1,103 devices, 267 ports match | 8,234 |
 
+In the extracted array, the wiring adds 652 fF to VHP and 690 fF to VHN (against 120 fF each in the
+netlist's wire-load estimate, which assumed a 700 um row), 741 fF to VBN, 601 fF to VBP, 497 fF to EQB
+and about 25 fF to each output (8 fF estimated).
+
 The row `slice_gain` runs `layout/slice_gain.sp` on the extracted slice, with the tails and PMOS
 sources biased by diode-connected kit devices from 40 uA and 25 uA bench currents, so that the
 figure belongs to the drawn block alone. The centre unit's gain is 4.61 at tt, 5.62 at slow and 3.94
