@@ -4,9 +4,9 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES = numpy scipy matplotlib pytest
 GENERATED = cir/preamp_array.sp cir/ladder.sp cir/cieflax_adc.sp cir/preamp_slice7.sp
 
-.PHONY: all deps netlists demo check test signoff pending clean trim converged seeds
+.PHONY: all deps netlists layout demo check test signoff pending clean trim converged seeds
 
-all: netlists cosim
+all: netlists cosim layout
 
 include rtl/Makefile.inc
 
@@ -24,6 +24,20 @@ deps:
 demo: deps all
 	$(SIGNOFF) sim signoff/cieflax.toml adc --corner tt
 	$(PYTHON) -m cieflax.plot_spectrum build/signoff/cieflax.sim.adc/spec/adc/tt/codes.txt docs/spectrum_tt.png
+
+# the preamp array drawn with the kit's PCells, and its LVS schematics without wire loads
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_CELLS = build/layout/preamp.gds build/layout/preamp_slice7.gds build/layout/preamp_array.gds
+LAYOUT_SCHEMATICS = build/layout/preamp_slice7.sp build/layout/preamp_array.sp
+
+layout: $(LAYOUT_CELLS) $(LAYOUT_SCHEMATICS)
+
+$(LAYOUT_CELLS) &: layout/preamp_array.py
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/preamp_array.py -rd out=build/layout
+
+$(LAYOUT_SCHEMATICS) &: layout/schematics.py cir/preamp_slice7.sp cir/preamp_array.sp
+	$(PYTHON) layout/schematics.py cir/preamp_slice7.sp cir/preamp_array.sp --out build/layout
 
 # the production trim at tt: a tester histogram on transistors at the mid codes, then the codes that
 # the trim procedure picks from it (both files generated, naming their run)
