@@ -37,21 +37,15 @@ def preamp_array():
         length = END_LINK_LENGTH if k in (0, UNITS - 2) else LINK_LENGTH
         lines.append(f"XRAP{k} OUTP{k} OUTP{k + 1} VSSA rppd w=1u l={length}u")
         lines.append(f"XRAN{k} OUTN{k} OUTN{k + 1} VSSA rppd w=1u l={length}u")
-    lines.append("\n* wire loads: hold lines run the length of the array, about 700 um each")
-    lines.append("XCWHP VHP VSSA cparasitic c=120f")
-    lines.append("XCWHN VHN VSSA cparasitic c=120f")
-    lines.append("XCWBN VBN VSSA cparasitic c=120f")
-    lines.append("XCWBP VBP VSSA cparasitic c=120f")
-    lines.append("XCWEQ EQB VSSA cparasitic c=120f")
-    for k in range(UNITS):
-        lines.append(f"XCWOP{k} OUTP{k} VSSA cparasitic c=8f")
-        lines.append(f"XCWON{k} OUTN{k} VSSA cparasitic c=8f")
     lines.append(".ends preamp_array\n")
     return "\n".join(lines)
 
 
 def preamp_slice7():
-    """Seven units from the middle of the array with their averaging network, for the offset bench."""
+    """Seven units from the middle of the array with their averaging network, for the offset bench.
+
+    Both levels are drawn (layout/preamp_array.py), so their wiring comes from the extraction and these
+    netlists carry no wire loads: they are the layouts' LVS reference."""
     units = range(7)
     ports = ["VHP", "VHN"] + [f"RP{k}" for k in units] + [f"RN{k}" for k in units]
     ports += [f"OUTP{k}" for k in units] + [f"OUTN{k}" for k in units] + ["EQB", "VBN", "VBP", "VDDP", "VSSA"]
@@ -61,9 +55,6 @@ def preamp_slice7():
     for k in units[:-1]:
         lines.append(f"XRAP{k} OUTP{k} OUTP{k + 1} VSSA rppd w=1u l=13.5u")
         lines.append(f"XRAN{k} OUTN{k} OUTN{k + 1} VSSA rppd w=1u l=13.5u")
-    for k in units:
-        lines.append(f"XCWOP{k} OUTP{k} VSSA cparasitic c=8f")
-        lines.append(f"XCWON{k} OUTN{k} VSSA cparasitic c=8f")
     lines.append(".ends preamp_slice7\n")
     return "\n".join(lines)
 
