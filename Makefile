@@ -1,10 +1,12 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES = numpy scipy matplotlib pytest
 GENERATED = cir/preamp_array.sp cir/ladder.sp cir/cieflax_adc.sp cir/preamp_slice7.sp
 
-.PHONY: all deps netlists layout demo check test signoff pending clean trim converged seeds
+.PHONY: all deps netlists layout demo check test signoff pending clean trim converged seeds vcmo crossings
 
 all: netlists cosim layout
 
@@ -49,10 +51,30 @@ trim: deps all
 
 # outside CI: the adc bench at tt with reltol 1e-4 against CI's 1e-3, for the numerics of the converter
 converged: deps all
+	mkdir -p build
 	CIEFLAX_RELTOL=1e-4 $(SIGNOFF) sim signoff/cieflax.toml adc --corner tt | tee build/converged.txt
+
+# outside CI: each block's bench at the crossings of crossings/crossings.toml, one bench a job
+# (make -j4 crossings); the printed figures land in build/crossings/
+CROSSING_BENCHES = preamp ladder bias th latch clkgen array_ends slice
+CROSSING_CORNERS = slow_cold_high fast_hot_low ff_passives_wcs ss_passives_bcs
+crossings: $(addprefix build/crossings/,$(CROSSING_BENCHES))
+
+build/crossings/%: deps all
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim crossings/crossings.toml $* --corner $$corner > $@.$$corner.txt 2>&1 || echo "$* $$corner failed"; \
+	done; touch $@
+
+# outside CI: the trim bench at tt with the input common mode 10 mV above and below VCMO
+vcmo: deps all
+	mkdir -p build
+	CIEFLAX_CM_OFFSET=0.01 $(SIGNOFF) sim signoff/cieflax.toml trim --corner tt | tee build/vcmo_plus10.txt
+	CIEFLAX_CM_OFFSET=-0.01 $(SIGNOFF) sim signoff/cieflax.toml trim --corner tt | tee build/vcmo_minus10.txt
 
 # outside CI: the adc bench at tt with three fixed mismatch seeds, the transistor reference for the model
 seeds: deps all
+	mkdir -p build
 	$(SIGNOFF) sim signoff/cieflax.toml adc --corner tt --samples 3 | tee build/seeds.txt
 
 test: deps all

@@ -92,6 +92,18 @@ def digital_pwl(points, high):
     return pwl(wave)
 
 
+def common_mode_offset():
+    """the driver's common mode against VCMO (V): zero, or CIEFLAX_CM_OFFSET for the runs outside CI"""
+    text = os.environ.get("CIEFLAX_CM_OFFSET", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"CIEFLAX_CM_OFFSET={text!r} is not a number of volts") from None
+    if not abs(value) <= 0.05:
+        raise SystemExit(f"CIEFLAX_CM_OFFSET={text!r} is beyond 50 mV")
+    return value
+
+
 def encoder_charge(vddd):
     """charge (C) that the encoder's planned power draws from vddd in one cycle, scaled as C V"""
     return ENCODER_MW * 1e-3 / (ENCODER_VOLTS * ENCODER_VOLTS / PERIOD) * vddd
@@ -154,8 +166,8 @@ ribias bias_s ibias 10meg
 * driver: common mode from the vcmo pin, 25 ohm a side
 cvcmo vcmo 0 {VCMO_LOAD}
 vsig sig 0 {run.input_source}
-binp inp_s 0 v = v(vcmo) + 0.5 * v(sig)
-binn inn_s 0 v = v(vcmo) - 0.5 * v(sig)
+binp inp_s 0 v = v(vcmo) + {common_mode_offset():.6g} + 0.5 * v(sig)
+binn inn_s 0 v = v(vcmo) + {common_mode_offset():.6g} - 0.5 * v(sig)
 rinp inp_s vinp {SOURCE_OHMS}
 rinn inn_s vinn {SOURCE_OHMS}
 
@@ -174,7 +186,9 @@ iencoder vddd vssd pwl({encoder_pwl(rising, vddd)})
 
 xadc vinp vinn vcmo vrefp vrefn ibias clk pd rst_n {trim_pins} d0 d1 d2 d3 d4 d5 vdda vssa vddd vssd cieflax_adc
 
-.option klu method=trap reltol={os.environ.get("CIEFLAX_RELTOL", "1e-3")} abstol=1e-9 vntol=50u
+* a teraohm from every node to ground: the extracted array's operating point has nodes that gmin
+* stepping alone does not settle
+.option klu method=trap reltol={os.environ.get("CIEFLAX_RELTOL", "1e-3")} abstol=1e-9 vntol=50u rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
