@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED = cir/preamp_array.sp cir/ladder.sp cir/cieflax_adc.sp cir/preamp_slice7.sp
 
-.PHONY: all netlists demo check test signoff pending clean
+.PHONY: all netlists demo steps check test signoff pending clean
 
 all: netlists cosim
 
@@ -18,6 +18,10 @@ $(GENERATED) &: tools/netlists.py
 demo: all
 	$(SIGNOFF) sim signoff/cieflax.toml adc --corner tt
 	$(PYTHON) -m cieflax.plot_spectrum build/signoff/cieflax.sim.adc/spec/adc/tt/codes.txt docs/spectrum_tt.png
+
+# trim-step table of the production trim procedure, from the ladder bench at tt
+steps: netlists
+	$(PYTHON) tools/trim_steps.py
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -12,17 +12,17 @@ def test_committed_netlists_match_their_generator(tmp_path):
         assert (tmp_path / name).read_text() == (ROOT / "cir" / name).read_text(), f"cir/{name} is stale: run make netlists"
 
 
-def test_every_path_of_a_tap_tree_has_six_switches(tmp_path):
+def test_every_trim_tap_reaches_vrefp_through_two_switches_that_decode_its_code(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "tools/netlists.py"), str(tmp_path)], check=True)
-    switches = [line.split() for line in (tmp_path / "ladder.sp").read_text().splitlines() if line.startswith("XMP")]
-    switches = [words for words in switches if words[0][3].isdigit()]
-    assert len(switches) == 126
-    downward = {}
-    for words in switches:
-        downward.setdefault(words[1], []).append(words[3])
-    for tap in ["PH72"] + [f"PT{j}" for j in range(1, 64)]:
-        node, steps = tap, 0
-        while node != "VREFP":
-            (node,) = downward[node]
-            steps += 1
-        assert steps == 6, tap
+    lines = (tmp_path / "ladder.sp").read_text().splitlines()
+    for string, prefix in (("P", "GT"), ("N", "GB")):
+        switches = [line.split() for line in lines if line.startswith((f"XM{string}C", f"XM{string}F"))]
+        assert len(switches) == 72
+        by_drain = {words[1]: words for words in switches}
+        for code in range(64):
+            fine = by_drain[f"{string}T{code}"]
+            coarse = by_drain[fine[3]]
+            assert coarse[3] == "VREFP", code
+            assert (fine[2], coarse[2]) == (f"{prefix}F{code % 8}", f"{prefix}C{code // 8}"), code
+        for line in [f"{prefix}{kind}{value}" for kind in "CF" for value in range(8)]:
+            assert any(words[:5] == [f"XM{line}P0", line, "PDB", "VDDA", "VDDA"] for words in map(str.split, lines)), line

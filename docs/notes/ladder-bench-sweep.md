@@ -1,0 +1,16 @@
+# Ladder bench: code sweep
+
+What failed: the first 64-code sweep of each end, one dc sweep with the trim pins driven by B sources
+from a code voltage, took 8.5 minutes at tt, and nearly every step fell back to gmin stepping (about
+290 iterations of 7 ms). With the pins on E-source tables in gray order, so that one pin changed a
+step, tt and fast took about 4 minutes, but at slow one step failed gmin and source stepping and fell
+into a transient op point, which had not finished after 13 minutes (2026-12-21).
+
+Cause: from a solved point, Newton's method does not follow even a single pin step of this netlist; it
+was not traced further.
+
+Fix: the bench solves one op point from scratch for each code (the pins altered between them), as it
+does for the mid codes, and keeps its counters and results in the const plot because every op opens a
+plot of its own. No step fell back to a transient op at tt or slow. Still open: the cost. One corner
+took 15 minutes at tt and 7 minutes at slow of wall time beside other runs on the shared machine,
+against 32 s for the old bench's nine op points; each op point costs 190 to 310 iterations.
