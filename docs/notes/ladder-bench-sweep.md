@@ -11,6 +11,8 @@ was not traced further.
 
 Fix: the bench solves one op point from scratch for each code (the pins altered between them), as it
 does for the mid codes, and keeps its counters and results in the const plot because every op opens a
-plot of its own. No step fell back to a transient op at tt or slow. Still open: the cost. One corner
-took 15 minutes at tt and 7 minutes at slow of wall time beside other runs on the shared machine,
-against 32 s for the old bench's nine op points; each op point costs 190 to 310 iterations.
+plot of its own. No op point fell back to a transient one at tt, slow or fast; at fast 18 of the 129
+needed source stepping after gmin stepping failed. Still open: the cost. A corner took 15 minutes at
+tt, 7 at slow and 23 at fast of wall time beside other runs on the shared machine, against 32 s for
+the old bench's nine op points; each op point costs 190 to 310 iterations, more where source stepping
+is needed.
