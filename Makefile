@@ -6,7 +6,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES = numpy scipy matplotlib pytest
 GENERATED = cir/preamp_array.sp cir/ladder.sp cir/cieflax_adc.sp cir/preamp_slice7.sp
 
-.PHONY: all deps netlists layout demo check test signoff pending clean trim converged seeds vcmo crossings
+.PHONY: all deps netlists layout demo steps check test signoff pending clean trim converged seeds vcmo crossings
 
 all: netlists cosim layout
 
@@ -76,6 +76,10 @@ vcmo: deps all
 seeds: deps all
 	mkdir -p build
 	$(SIGNOFF) sim signoff/cieflax.toml adc --corner tt --samples 3 | tee build/seeds.txt
+
+# trim-step table of the production trim procedure, from the ladder bench at tt
+steps: deps netlists
+	$(PYTHON) tools/trim_steps.py
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
