@@ -180,9 +180,10 @@ def ladder():
     lines += string("P", "VREFP", "GT") + string("N", "VREFP", "GB")
     lines += gate_logic("GT", "TRIM_T") + gate_logic("GB", "TRIM_B")
     middle = 32
-    lines.append("\n* vcmo: the strings' own middle taps through 20 kohm each, cut in power-down")
-    lines.append(f"XRCMP RP{middle} CMP VSSA rppd w=0.5u l=39u")
-    lines.append(f"XRCMN RN{middle} CMN VSSA rppd w=0.5u l=39u")
+    lines.append("\n* vcmo: the strings' own middle taps through about 200 kohm of rhigh each, cut in power-down;")
+    lines.append("* at 20 kohm, ends trimmed apart pulled the middle taps together by up to 0.05 lsb")
+    lines.append(f"XRCMP RP{middle} CMP VSSA rhigh w=0.5u l=62u")
+    lines.append(f"XRCMN RN{middle} CMN VSSA rhigh w=0.5u l=62u")
     lines.append(mos("XMCMP", "CMP", "PD", "VCMO", "VDDA", "pmos", 2, 0.13))
     lines.append(mos("XMCMN", "CMN", "PD", "VCMO", "VDDA", "pmos", 2, 0.13))
     lines.append("* power-down hold of vcmo: about 2 ua through 25 units of 10 kohm, tapped at the")
