@@ -1,90 +1,319 @@
-latch bench: decision time, sign, kickback and power of one strongarm with its sr latch
+cieflax latch bench: seven latches on the extracted seven-unit slice, real bias and clkgen; decision, timing, kickback, power
+.include ../cir/preamp_slice7.sp
+.include ../cir/bias.sp
+.include ../cir/clkgen.sp
 .include ../cir/latch.sp
-vsup vddd 0 {vddd}
-vclksup vclk 0 {vddd}
-* clock: evaluates at 2.5, 7.5 and 12.5 ns, through 1/63 of the clock tree's last stage and wire
-vclk ck 0 pulse({vddd} 0 2.5n 50p 50p 2.45n 5n)
-rclk ck ckb 50
-xbp clkl ckb vclk vclk sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xbn clkl ckb 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xcclk clkl 0 cparasitic c=2.4f
-* preamp outputs: 1.0 V common mode, +1 mV, then -1 mV, then +1 mV, changed during reset
-vsp sp 0 pwl(0 1.0005 5.5n 1.0005 5.55n 0.9995 10.5n 0.9995 10.55n 1.0005)
-vsn sn 0 pwl(0 0.9995 5.5n 0.9995 5.55n 1.0005 10.5n 1.0005 10.55n 0.9995)
-rsp sp inp 5k
-rsn sn inn 5k
-* preamp drains and wiring
-xcinp inp 0 cparasitic c=20f
-xcinn inn 0 cparasitic c=20f
-xdut inp inn clkl q qb vddd 0 latch
-xcq q 0 cparasitic c=5f
-xcqb qb 0 cparasitic c=5f
-* defined start: q low
-.ic v(q)=0 v(qb)={vddd}
+.param vcm=0.66 step=6.25m period=4.5n high=2.25n
+.csparam period={period} high={high}
+
+* supplies: the latches alone on vddl, so that their current is measured apart from clkgen's
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vddl vddl 0 {vddd}
+vpd pd 0 0
+ibias vdda ibias 5u
+ribias vdda ibias 10meg
+xbias ibias pd vbn vbp vddp vdda 0 bias
+* the other 58 units of the array draw 80 ua each from the header
+irest vddp 0 4.64m
+
+* references one lsb apart about the centre unit, as in the slice bench
+vrp0 rp0 0 {vcm-3*step}
+vrp1 rp1 0 {vcm-2*step}
+vrp2 rp2 0 {vcm-step}
+vrp3 rp3 0 {vcm}
+vrp4 rp4 0 {vcm+step}
+vrp5 rp5 0 {vcm+2*step}
+vrp6 rp6 0 {vcm+3*step}
+vrn0 rn0 0 {vcm+3*step}
+vrn1 rn1 0 {vcm+2*step}
+vrn2 rn2 0 {vcm+step}
+vrn3 rn3 0 {vcm}
+vrn4 rn4 0 {vcm-step}
+vrn5 rn5 0 {vcm-2*step}
+vrn6 rn6 0 {vcm-3*step}
+
+* clock from a 50 ohm source with 50 ps edges, high (hold) first. Both phases are 2.25 ns, the
+* shortest that 45 % and 55 % duty give at 200 MS/s: the preamps settle for the 45 % case and the
+* t/h tracks for the 55 % case in the same run, so the worse of the two is printed
+vclk ck 0 pulse({vddd} 0 {high} 50p 50p {period-high-50p} {period})
+rclk ck clk 50
+xclkgen clk pd pd phi_trk clkl clkd eqb vddd 0 vdda 0 clkgen
+* clkgen loads: the t/h bootstrap, the encoder clock, the equalizer gates and wire of the other
+* 58 units, and the clock inputs of the other 56 latches (tail and two reset gates each) with wire
+xctrk phi_trk 0 cparasitic c=100f
+xcclkd clkd 0 cparasitic c=50f
+xceq eqb 0 cparasitic c=270f
+xltail lt clkl 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=56 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlreset vddl clkl vddl vddl sg13_lv_pmos w=0.4u l=0.13u ng=1 m=112 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xcclkl clkl 0 cparasitic c=150f
+
+* held input at the preamp, through the t/h's switch resistance: hold k holds v(sk) (zero for the
+* dc sweep), set during
+* the track phase 1.1 ns after clk falls. Evaluations: +0.4 v, -1 mV, +1 mV, -0.4 v, +1 mV, -1 mV;
+* the 1 mV values are in volts at the centre latch's input, referred back by the control section
+vthr thr 0 0
+vs1 s1 0 0
+vs2 s2 0 0
+vs3 s3 0 0
+vs4 s4 0 0
+vs5 s5 0 0
+vs6 s6 0 0
+bhold held 0 v = time < {high+1.1n} ? v(s1) : time < {high+period+1.1n} ? v(s2) :
++ time < {high+2*period+1.1n} ? v(s3) : time < {high+3*period+1.1n} ? v(s4) :
++ time < {high+4*period+1.1n} ? v(s5) : v(s6)
+bsp sp 0 v = vcm + 0.5 * (v(thr) + v(held))
+bsn sn 0 v = vcm - 0.5 * (v(thr) + v(held))
+* the t/h as held: its switch resistance into its hold capacitor, 2 pf a side
+rhp sp vhp 25
+rhn sn vhn 25
+xchp vhp 0 cap_cmim w=36.5u l=36.5u
+xchn vhn 0 cap_cmim w=36.5u l=36.5u
+
+xslice vhp vhn rp0 rp1 rp2 rp3 rp4 rp5 rp6 rn0 rn1 rn2 rn3 rn4 rn5 rn6
++ outp0 outp1 outp2 outp3 outp4 outp5 outp6 outn0 outn1 outn2 outn3 outn4 outn5 outn6
++ eqb vbn vbp vddp 0 preamp_slice7
+
+* a latch on every slice output, through 10 ff of route each side; q loaded by the encoder
+xl0 inp0 inn0 clkl q0 qb0 vddl 0 latch
+xl1 inp1 inn1 clkl q1 qb1 vddl 0 latch
+xl2 inp2 inn2 clkl q2 qb2 vddl 0 latch
+xl3 inp3 inn3 clkl q3 qb3 vddl 0 latch
+xl4 inp4 inn4 clkl q4 qb4 vddl 0 latch
+xl5 inp5 inn5 clkl q5 qb5 vddl 0 latch
+xl6 inp6 inn6 clkl q6 qb6 vddl 0 latch
+.subckt route a b
+r1 a b 20
+xc1 b 0 cparasitic c=10f
+.ends route
+xwp0 outp0 inp0 route
+xwn0 outn0 inn0 route
+xwp1 outp1 inp1 route
+xwn1 outn1 inn1 route
+xwp2 outp2 inp2 route
+xwn2 outn2 inn2 route
+xwp3 outp3 inp3 route
+xwn3 outn3 inn3 route
+xwp4 outp4 inp4 route
+xwn4 outn4 inn4 route
+xwp5 outp5 inp5 route
+xwn5 outn5 inn5 route
+xwp6 outp6 inp6 route
+xwn6 outn6 inn6 route
+xcq0 q0 0 cparasitic c=5f
+xcq1 q1 0 cparasitic c=5f
+xcq2 q2 0 cparasitic c=5f
+xcq3 q3 0 cparasitic c=5f
+xcq4 q4 0 cparasitic c=5f
+xcq5 q5 0 cparasitic c=5f
+xcq6 q6 0 cparasitic c=5f
+
+* defined start: every latch holds its steady decision (units 0-2 above their thresholds), the centre one low
+.ic v(q0)={vddd} v(qb0)=0 v(q1)={vddd} v(qb1)=0 v(q2)={vddd} v(qb2)=0 v(q3)=0 v(qb3)={vddd}
++ v(q4)=0 v(qb4)={vddd} v(q5)=0 v(qb5)={vddd} v(q6)=0 v(qb6)={vddd}
 .option method=gear reltol=1e-4
+
 .control
 set num_threads=1
-save v(clkl) v(q) v(qb) v(inp) v(inn) v(sp) v(sn) v(vddd) i(vsup)
-tran 2p 15n
-let half = v(vddd)[0]/2
-let kp = v(inp) - v(sp)
-let kn = v(inn) - v(sn)
-let kd = kp - kn
-meas tran te1 when v(clkl)=$&half rise=1
-meas tran tr1 when v(clkl)=$&half fall=1
-meas tran te2 when v(clkl)=$&half rise=2
-meas tran tr2 when v(clkl)=$&half fall=2
-meas tran tq1 when v(q)=$&half td=$&te1 cross=1
-meas tran tqb1 when v(qb)=$&half td=$&te1 cross=1
-meas tran tq2 when v(q)=$&half td=$&te2 cross=1
-meas tran tqb2 when v(qb)=$&half td=$&te2 cross=1
-meas tran q1 find v(q) at=$&tr1
-meas tran q2 find v(q) at=$&tr2
-meas tran kpmax1 max kp from=$&te1 to=$&tr1
-meas tran kpmin1 min kp from=$&te1 to=$&tr1
-meas tran knmax1 max kn from=$&te1 to=$&tr1
-meas tran knmin1 min kn from=$&te1 to=$&tr1
-meas tran kpmax2 max kp from=$&te2 to=$&tr2
-meas tran kpmin2 min kp from=$&te2 to=$&tr2
-meas tran knmax2 max kn from=$&te2 to=$&tr2
-meas tran knmin2 min kn from=$&te2 to=$&tr2
-meas tran kdmax1 max kd from=$&te1 to=$&tr1
-meas tran kdmin1 min kd from=$&te1 to=$&tr1
-meas tran kdmax2 max kd from=$&te2 to=$&tr2
-meas tran kdmin2 min kd from=$&te2 to=$&tr2
-meas tran isup avg i(vsup) from=5n to=15n
-let d1 = tq1 - te1
-if tqb1 lt tq1
-  let d1 = tqb1 - te1
+* results of both passes live in the const plot, so every later plot reaches them
+setplot const
+let sign = vector(6) * 0
+let sign[1] = -1
+let sign[2] = 1
+let sign[4] = 1
+let sign[5] = -1
+let din = vector(12)
+let tdec = vector(12)
+let margin = vector(12)
+let final = vector(12)
+let window = vector(6)
+let settle = vector(6)
+let cmstart = vector(6)
+let kick = vector(6)
+let charge = 0
+let gain = 0
+let cmrest = 0
+let unit = 0
+let pass = 0
+let tstop = 6 * period + 0.3n
+
+* centre preamp threshold and gain at the latch inputs, in the hold with the latches reset
+save v(inp3) v(inn3)
+dc vthr -20m 20m 0.1m
+let centre = v(inp3) - v(inn3)
+let common = (v(inp3) + v(inn3)) / 2
+let slope = deriv(centre)
+meas dc thr0 when centre=0
+meas dc g0 find slope when centre=0
+meas dc c0 find common when centre=0
+let gain = g0
+let cmrest = c0
+if gain lt 1
+  echo "error: preamp gain $&gain at the centre unit"
+  quit 1
 end
-let d2 = tq2 - te2
-if tqb2 lt tq2
-  let d2 = tqb2 - te2
-end
-let decision_ps = d1 * 1e12
-if d2 gt d1
-  let decision_ps = d2 * 1e12
-end
-let correct = (q1 gt half) * (q2 lt half)
-let kick = abs(kpmax1)
-foreach k kpmin1 knmax1 knmin1 kpmax2 kpmin2 knmax2 knmin2
-  if abs($k) gt kick
-    let kick = abs($k)
+alter vthr dc = thr0
+alter vs1 dc = 0.4
+alter vs4 dc = -0.4
+echo "preamp_gain = $&gain"
+
+* pass 0 holds 1 mV of settled preamp output; the preamp does not settle within the hold and the
+* last decision's reset kick stays on its output, so pass 1 rescales each hold by what pass 0 met
+* at the latch input, and the decision at exactly 1 mV is interpolated between the two
+let unit = 1m / gain
+alter vs2 dc = sign[1] * unit
+alter vs3 dc = sign[2] * unit
+alter vs5 dc = sign[4] * unit
+alter vs6 dc = sign[5] * unit
+while pass lt 2
+  save v(vddd) v(vdda) v(clk) v(clkl) v(phi_trk) v(eqb) v(inp3) v(inn3) v(q3) v(qb3) i(vddl)
+  + v(q0) v(q1) v(q2) v(q4) v(q5) v(q6)
+  tran 5p $&tstop 0 20p
+  let vd = v(vddd)[0]
+  let half = vd / 2
+  let vlow = vd * 0.1
+  let vhigh = vd * 0.9
+  let ahalf = v(vdda)[0] / 2
+  let dd = v(inp3) - v(inn3)
+  let cm = (v(inp3) + v(inn3)) / 2
+  let k = 0
+  while k lt 6
+    let n = pass * 6 + k
+    let tf = high + k * period
+    let tn = (k + 1) * period
+    meas tran tstart when v(clkl)=$&vlow td=$&tf rise=1
+    meas tran tl when v(clkl)=$&half td=$&tf rise=1
+    meas tran tp when v(phi_trk)=$&ahalf td=$&tf rise=1
+    meas tran tr when v(clk)=$&half td=$&tf rise=1
+    meas tran dstart find dd at=$&tstart
+    meas tran qstart find v(q3) at=$&tf
+    meas tran qend find v(q3) at=$&tn
+    let din[n] = dstart
+    let final[n] = qend
+    let window[k] = tr - tp
+    * decision: the first of q3 and qb3 at half; settled: both within 10 % of their new rails
+    if (qstart gt half) ne (qend gt half)
+      meas tran tq when v(q3)=$&half td=$&tl cross=1
+      meas tran tqb when v(qb3)=$&half td=$&tl cross=1
+      if qend gt half
+        meas tran ts when v(q3)=$&vhigh td=$&tq rise=1
+        meas tran tsb when v(qb3)=$&vlow td=$&tqb fall=1
+      else
+        meas tran ts when v(q3)=$&vlow td=$&tq fall=1
+        meas tran tsb when v(qb3)=$&vhigh td=$&tqb rise=1
+      end
+      if tqb lt tq
+        let tq = tqb
+      end
+      if tsb gt ts
+        let ts = tsb
+      end
+      let tdec[n] = tq - tl
+      let margin[n] = tp - ts
+      * differential kick from the start of evaluation to the decision
+      meas tran dmax max dd from=$&tstart to=$&tq
+      meas tran dmin min dd from=$&tstart to=$&tq
+      let kick[k] = abs(dmax - dstart)
+      if abs(dmin - dstart) gt kick[k]
+        let kick[k] = abs(dmin - dstart)
+      end
+    end
+    * preamp settling: equalizer released after clk rises, to clkl rising; common mode at clk rising
+    if k gt 0
+      let tb = k * period
+      meas tran trise when v(clk)=$&half td=$&tb rise=1
+      meas tran te when v(eqb)=$&ahalf td=$&tb rise=1
+      meas tran cstart find cm at=$&trise
+      let settle[k] = tl - te
+      let cmstart[k] = cstart
+    end
+    let k = k + 1
   end
-end
-let kickback_mv = kick * 1e3
-let kickd = abs(kdmax1)
-foreach k kdmin1 kdmax2 kdmin2
-  if abs($k) gt kickd
-    let kickd = abs($k)
+  * supply charge of the seven latches over five whole cycles
+  let t0 = period
+  let t1 = 6 * period
+  meas tran qsum integ i(vddl) from=$&t0 to=$&t1
+  let charge = -qsum / 5
+  if pass eq 0
+    alter vs2 dc = sign[1] * unit * 1m / abs(din[1])
+    alter vs3 dc = sign[2] * unit * 1m / abs(din[2])
+    alter vs5 dc = sign[4] * unit * 1m / abs(din[4])
+    alter vs6 dc = sign[5] * unit * 1m / abs(din[5])
   end
+  let pass = pass + 1
 end
-let kickback_diff_mv = kickd * 1e3
-let power_uw = -isup * v(vddd)[0] * 1e6
+
+* the 1 mV evaluations 2, 3, 5 and 6, interpolated to 1 mV on the regeneration's log law
+let decision = 0
+let commit = 1
+let kickmax = 0
+let correct = 1
+foreach j 1 2 4 5
+  let d0 = abs(din[$j])
+  let d1 = abs(din[$j + 6])
+  let frac = 1
+  if abs(ln(d1 / d0)) gt 0.02
+    let frac = ln(1m / d0) / ln(d1 / d0)
+  end
+  let td1 = tdec[$j] + frac * (tdec[$j + 6] - tdec[$j])
+  let mg1 = margin[$j] + frac * (margin[$j + 6] - margin[$j])
+  if td1 gt decision
+    let decision = td1
+  end
+  if mg1 lt commit
+    let commit = mg1
+  end
+  if kick[$j] gt kickmax
+    let kickmax = kick[$j]
+  end
+  let correct = correct * ((final[$j] gt half) eq (sign[$j] gt 0)) * ((final[$j + 6] gt half) eq (sign[$j] gt 0))
+  let correct = correct * ((din[$j] * sign[$j]) gt 0) * ((din[$j + 6] * sign[$j]) gt 0)
+  let correct = correct * ((frac + 1) gt 0) * (frac lt 2)
+end
+
+* the neighbours hold their decisions after the last evaluation: units 0-2 high, 4-6 low
+let tlast = 6 * period - 10p
+meas tran q0e find v(q0) at=$&tlast
+meas tran q1e find v(q1) at=$&tlast
+meas tran q2e find v(q2) at=$&tlast
+meas tran q4e find v(q4) at=$&tlast
+meas tran q5e find v(q5) at=$&tlast
+meas tran q6e find v(q6) at=$&tlast
+let correct = correct * (q0e gt vhigh) * (q1e gt vhigh) * (q2e gt vhigh) * (q4e lt vlow) * (q5e lt vlow) * (q6e lt vlow)
+
+let window_min = window[0]
+let settle_min = settle[1]
+let cmdev = 0
+let k = 1
+while k lt 6
+  if window[k] lt window_min
+    let window_min = window[k]
+  end
+  if settle[k] lt settle_min
+    let settle_min = settle[k]
+  end
+  if abs(cmstart[k] - cmrest) gt cmdev
+    let cmdev = abs(cmstart[k] - cmrest)
+  end
+  let k = k + 1
+end
+
+let decision_ps = decision * 1e12
+let commit_margin_ps = commit * 1e12
+let track_window_ps = window_min * 1e12
+let preamp_settle_ps = settle_min * 1e12
+let kick_input_mv = kickmax / gain * 1e3
+let cm_recovery_mv = cmdev * 1e3
+let power_63_uw = charge * vd * 200e6 * 63 / 7 * 1e6
+let input_mv = abs(din[7]) * 1e3
 echo "decision_ps = $&decision_ps"
+echo "commit_margin_ps = $&commit_margin_ps"
+echo "track_window_ps = $&track_window_ps"
+echo "preamp_settle_ps = $&preamp_settle_ps"
+echo "kick_input_mv = $&kick_input_mv"
+echo "cm_recovery_mv = $&cm_recovery_mv"
+echo "power_63_uw = $&power_63_uw"
 echo "correct = $&correct"
-echo "kickback_mv = $&kickback_mv"
-echo "kickback_diff_mv = $&kickback_diff_mv"
-echo "power_uw = $&power_uw"
+echo "input_pass0_mv = $&input_mv"
 .endc
 .end
