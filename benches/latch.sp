@@ -111,25 +111,29 @@ xcq6 q6 0 cparasitic c=5f
 * defined start: every latch holds its steady decision (units 0-2 above their thresholds), the centre one low
 .ic v(q0)={vddd} v(qb0)=0 v(q1)={vddd} v(qb1)=0 v(q2)={vddd} v(qb2)=0 v(q3)=0 v(qb3)={vddd}
 + v(q4)=0 v(qb4)={vddd} v(q5)=0 v(qb5)={vddd} v(q6)=0 v(qb6)={vddd}
-.option method=gear reltol=1e-4
+* the hold nodes between two off nmos (clkgen nands) float in the operating point, which then
+* failed at slow after a small change: a 1 tohm shunt on every node gives it a defined start
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
-* results of both passes live in the const plot, so every later plot reaches them
+* results of every pass live in the const plot, so every later plot reaches them
 setplot const
 let sign = vector(6) * 0
 let sign[1] = -1
 let sign[2] = 1
 let sign[4] = 1
 let sign[5] = -1
-let din = vector(12)
-let tdec = vector(12)
-let margin = vector(12)
-let final = vector(12)
-let window = vector(6)
-let settle = vector(6)
-let cmstart = vector(6)
-let kick = vector(6)
+let hold = vector(18) * 0
+let din = vector(18) * 0
+let tdec = vector(18) * 0
+let margin = vector(18) * 0
+let final = vector(18) * 0
+let window = vector(6) * 0
+let settle = vector(6) * 0
+let cmstart = vector(6) * 0
+let kick = vector(6) * 0
+let flips = 0
 let charge = 0
 let gain = 0
 let cmrest = 0
@@ -157,15 +161,19 @@ alter vs1 dc = 0.4
 alter vs4 dc = -0.4
 echo "preamp_gain = $&gain"
 
-* pass 0 holds 1 mV of settled preamp output; the preamp does not settle within the hold and the
-* last decision's reset kick stays on its output, so pass 1 rescales each hold by what pass 0 met
-* at the latch input, and the decision at exactly 1 mV is interpolated between the two
+* the latch input at the start of evaluation is d = a + b * hold: the preamp does not settle within
+* the hold (b is below its dc gain) and the last decision's reset kick stays on its output (a).
+* Passes 0 and 1 hold 1 and 0.5 mV of dc-referred output, pass 2 the secant's hold for exactly 1 mV
 let unit = 1m / gain
-alter vs2 dc = sign[1] * unit
-alter vs3 dc = sign[2] * unit
-alter vs5 dc = sign[4] * unit
-alter vs6 dc = sign[5] * unit
-while pass lt 2
+let hold[1] = sign[1] * unit
+let hold[2] = sign[2] * unit
+let hold[4] = sign[4] * unit
+let hold[5] = sign[5] * unit
+while pass lt 3
+  alter vs2 dc = hold[pass * 6 + 1]
+  alter vs3 dc = hold[pass * 6 + 2]
+  alter vs5 dc = hold[pass * 6 + 4]
+  alter vs6 dc = hold[pass * 6 + 5]
   save v(vddd) v(vdda) v(clk) v(clkl) v(phi_trk) v(eqb) v(inp3) v(inn3) v(q3) v(qb3) i(vddl)
   + v(q0) v(q1) v(q2) v(q4) v(q5) v(q6)
   tran 5p $&tstop 0 20p
@@ -181,10 +189,19 @@ while pass lt 2
     let n = pass * 6 + k
     let tf = high + k * period
     let tn = (k + 1) * period
+    * a failed meas keeps its last value: every edge is cleared first and checked after
+    let tstart = 0
+    let tl = 0
+    let tp = 0
+    let tr = 0
     meas tran tstart when v(clkl)=$&vlow td=$&tf rise=1
     meas tran tl when v(clkl)=$&half td=$&tf rise=1
     meas tran tp when v(phi_trk)=$&ahalf td=$&tf rise=1
     meas tran tr when v(clk)=$&half td=$&tf rise=1
+    if (tstart le tf) + (tl le tf) + (tp le tf) + (tr le tf)
+      echo "error: a clock edge of evaluation $&k is missing in pass $&pass"
+      quit 1
+    end
     meas tran dstart find dd at=$&tstart
     meas tran qstart find v(q3) at=$&tf
     meas tran qend find v(q3) at=$&tn
@@ -193,6 +210,11 @@ while pass lt 2
     let window[k] = tr - tp
     * decision: the first of q3 and qb3 at half; settled: both within 10 % of their new rails
     if (qstart gt half) ne (qend gt half)
+      let flips = flips + 1
+      let tq = 0
+      let tqb = 0
+      let ts = 0
+      let tsb = 0
       meas tran tq when v(q3)=$&half td=$&tl cross=1
       meas tran tqb when v(qb3)=$&half td=$&tl cross=1
       if qend gt half
@@ -201,6 +223,10 @@ while pass lt 2
       else
         meas tran ts when v(q3)=$&vlow td=$&tq fall=1
         meas tran tsb when v(qb3)=$&vhigh td=$&tqb rise=1
+      end
+      if (tq le tl) + (tqb le tl) + (ts le tq) + (tsb le tqb)
+        echo "error: an output edge of evaluation $&k is missing in pass $&pass"
+        quit 1
       end
       if tqb lt tq
         let tq = tqb
@@ -221,8 +247,14 @@ while pass lt 2
     * preamp settling: equalizer released after clk rises, to clkl rising; common mode at clk rising
     if k gt 0
       let tb = k * period
+      let trise = 0
+      let te = 0
       meas tran trise when v(clk)=$&half td=$&tb rise=1
       meas tran te when v(eqb)=$&ahalf td=$&tb rise=1
+      if (trise le tb) + (te le tb)
+        echo "error: the equalizer edge of evaluation $&k is missing in pass $&pass"
+        quit 1
+      end
       meas tran cstart find cm at=$&trise
       let settle[k] = tl - te
       let cmstart[k] = cstart
@@ -235,28 +267,38 @@ while pass lt 2
   meas tran qsum integ i(vddl) from=$&t0 to=$&t1
   let charge = -qsum / 5
   if pass eq 0
-    alter vs2 dc = sign[1] * unit * 1m / abs(din[1])
-    alter vs3 dc = sign[2] * unit * 1m / abs(din[2])
-    alter vs5 dc = sign[4] * unit * 1m / abs(din[4])
-    alter vs6 dc = sign[5] * unit * 1m / abs(din[5])
+    foreach j 1 2 4 5
+      let hold[$j + 6] = hold[$j] / 2
+    end
+  end
+  if pass eq 1
+    foreach j 1 2 4 5
+      let hold[$j + 12] = hold[$j] + (sign[$j] * 1m - din[$j]) * (hold[$j + 6] - hold[$j]) / (din[$j + 6] - din[$j])
+    end
   end
   let pass = pass + 1
 end
 
-* the 1 mV evaluations 2, 3, 5 and 6, interpolated to 1 mV on the regeneration's log law
+* the 1 mV evaluations 2, 3, 5 and 6 of pass 2, interpolated to exactly 1 mV on the regeneration's
+* log law against the nearer of passes 0 and 1; the secant must have landed within 10 %
 let decision = 0
 let commit = 1
 let kickmax = 0
 let correct = 1
+let landed = 1
 foreach j 1 2 4 5
-  let d0 = abs(din[$j])
-  let d1 = abs(din[$j + 6])
-  let frac = 1
-  if abs(ln(d1 / d0)) gt 0.02
-    let frac = ln(1m / d0) / ln(d1 / d0)
+  let d2 = abs(din[$j + 12])
+  let near = $j
+  if abs(ln(abs(din[$j + 6]) / 1m)) lt abs(ln(abs(din[$j]) / 1m))
+    let near = $j + 6
   end
-  let td1 = tdec[$j] + frac * (tdec[$j + 6] - tdec[$j])
-  let mg1 = margin[$j] + frac * (margin[$j + 6] - margin[$j])
+  let dn = abs(din[near])
+  let frac = 0
+  if abs(ln(dn / d2)) gt 0.02
+    let frac = ln(1m / d2) / ln(dn / d2)
+  end
+  let td1 = tdec[$j + 12] + frac * (tdec[near] - tdec[$j + 12])
+  let mg1 = margin[$j + 12] + frac * (margin[near] - margin[$j + 12])
   if td1 gt decision
     let decision = td1
   end
@@ -266,9 +308,22 @@ foreach j 1 2 4 5
   if kick[$j] gt kickmax
     let kickmax = kick[$j]
   end
-  let correct = correct * ((final[$j] gt half) eq (sign[$j] gt 0)) * ((final[$j + 6] gt half) eq (sign[$j] gt 0))
-  let correct = correct * ((din[$j] * sign[$j]) gt 0) * ((din[$j + 6] * sign[$j]) gt 0)
-  let correct = correct * ((frac + 1) gt 0) * (frac lt 2)
+  let landed = landed * (abs(d2 / 1m - 1) lt 0.1)
+  let pick = 0
+  while pick lt 3
+    let n = pick * 6 + $j
+    let correct = correct * ((final[n] gt half) eq (sign[$j] gt 0)) * ((din[n] * sign[$j]) gt 0)
+    let pick = pick + 1
+  end
+end
+if landed eq 0
+  echo "error: the secant's hold did not give 1 mV +-10 % at the latch input"
+  quit 1
+end
+* each of the 18 evaluations flips the centre latch from its last decision
+if flips ne 18
+  echo "error: $&flips decisions of the centre latch flipped, not 18"
+  quit 1
 end
 
 * the neighbours hold their decisions after the last evaluation: units 0-2 high, 4-6 low
@@ -305,7 +360,6 @@ let preamp_settle_ps = settle_min * 1e12
 let kick_input_mv = kickmax / gain * 1e3
 let cm_recovery_mv = cmdev * 1e3
 let power_63_uw = charge * vd * 200e6 * 63 / 7 * 1e6
-let input_mv = abs(din[7]) * 1e3
 echo "decision_ps = $&decision_ps"
 echo "commit_margin_ps = $&commit_margin_ps"
 echo "track_window_ps = $&track_window_ps"
@@ -314,6 +368,5 @@ echo "kick_input_mv = $&kick_input_mv"
 echo "cm_recovery_mv = $&cm_recovery_mv"
 echo "power_63_uw = $&power_63_uw"
 echo "correct = $&correct"
-echo "input_pass0_mv = $&input_mv"
 .endc
 .end

@@ -22,7 +22,7 @@ XM15 ADEL D1 VSSD VSSD sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 XM16 ADEL D1 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * sampling path on vdda, away from the latches' and encoder's current at the rising edge:
 * its own input gate, a_s = nor(clk, pd_a), then phi_trk = a_s and adel, three gates from the pin
-XMS1 A_S CLK VSSA VSSA sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMS1 A_S CLK VSSA VSSA sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMS2 A_S PD_A VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS3 X4 PD_A VDDA VDDA sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XMS4 A_S CLK X4 VDDA sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
@@ -33,8 +33,11 @@ XM19 TN A_S VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u 
 XM20 TN ADEL VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM21 PHI_TRK TN VSSA VSSA sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XM22 PHI_TRK TN VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* preamp equalizer, low while tracking: 65 small pmos gates and wire, about 0.3 pf;
-* it follows phi_trk by one gate, so the outputs are released just after the sample is taken
-XM23 EQB PHI_TRK VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM24 EQB PHI_TRK VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* preamp equalizer, low while tracking: 65 small pmos gates and wire, about 0.3 pf.
+* eqb = nand(a_s, phi_trk): released two gates after clk rises, so the preamps settle for the whole
+* hold, and equalized one gate after phi_trk rises, never while a latch is still deciding
+XM23 EQB A_S X5 VSSA sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM25 X5 PHI_TRK VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM24 EQB A_S VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+XM26 EQB PHI_TRK VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends clkgen
