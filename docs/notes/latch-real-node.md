@@ -54,7 +54,8 @@ Attempts:
 
    The preamp settle row is met at every corner. The first slow run stopped in the operating point
    (floating nodes between the off NMOS of the clkgen nands, with the hold at +0.4 V); the deck now
-   gives every node a 1 Tohm shunt.
+   gives every node a 1 Tohm shunt. The tt and fast figures above come from runs before the shunt
+   was added; `benches/clkgen.sp` was not rerun after this change.
 3. CLKL from one NOR at the pin (CLK and PD, 40u NMOS, two 160u PMOS in series, PD outermost) in
    place of NOR, inverter and inverter, tried on the latch alone (the 20 kohm deck above, not the
    slice bench) against attempt 2: CLKL 107 ps after CLK falls at slow in place of 250 ps (87 and
