@@ -25,13 +25,15 @@ transistor simulation through ngspice's d_cosim.
 | block | file | what it is |
 |---|---|---|
 | `th` | `cir/th.sp` | differential bootstrapped NMOS switches (112/0.13 um), 2.24 pF hold capacitors, PHI_TRK high tracks |
-| `ladder` | `cir/ladder.sp` (generated) | two strings of 72 segments of about 126 ohm from VREFN, 64 trim taps of about 34 ohm, a binary tree of six PMOS switches in every path to VREFP, VCMO from the middle taps |
+| `ladder` | `cir/ladder.sp` (generated) | two rppd strings of 72 segments of about 25 ohm from VREFN, a fixed and 63 graded trim segments (about 5.6 to 8.5 ohm) for equal steps, two PMOS switches (fine and coarse) in every path to VREFP, VCMO from the middle taps through 200 kohm |
 | `preamp` | `cir/preamp.sp` | two NMOS pairs with cross-joined drains, rppd loads with PMOS sources, cross-gated clamp, neutralization |
-| `preamp_array` | `cir/preamp_array.sp` (generated) | 65 units, about 3.7 kohm averaging links, longer links at the ends |
+| `preamp_array` | `cir/preamp_array.sp` (generated), `layout/preamp_array.py` | 65 units, about 3.7 kohm averaging links, longer links at the ends; drawn, and simulated extracted |
+| `preamp_slice7` | `cir/preamp_slice7.sp` (generated), `layout/preamp_array.py` | the seven-unit slice of the offset row; drawn, and simulated extracted |
 | `latch` | `cir/latch.sp` | StrongARM, skewed inverters and an SR latch |
 | `bias` | `cir/bias.sp` | Widlar core on IBIAS, 200 uA VBN and VBP drivers, power-down hold, VDDP header |
-| `clkgen` | `cir/clkgen.sp` | PHI_TRK, CLKL and CLKD from CLK, all stopped in power-down |
-| `cieflax_adc` | `cir/cieflax_adc.sp` (generated) | the top level with on-chip decoupling and the co-simulated encoder |
+| `clkgen` | `cir/clkgen.sp` | PHI_TRK and the equalizer from a sampling path on VDDA; CLKL and CLKD on VDDD; all stopped in power-down |
+| `levelshift` | `cir/levelshift.sp` | VDDD to VDDA level shifter for PD and the twelve TRIM bits |
+| `cieflax_adc` | `cir/cieflax_adc.sp` (generated) | the top level with on-chip decoupling (400 pF on VDDD, 300 pF on VDDA, half of each damped) and the co-simulated encoder |
 | encoder | `rtl/encoder.sv` | registered thermometer, 3-input majority bubble correction, one-hot, Gray ROM, binary register |
 
 The generated netlists are written by `tools/netlists.py` (`make netlists`); edit the generator, not them.
@@ -40,14 +42,14 @@ The generated netlists are written by `tools/netlists.py` (`make netlists`); edi
 
 | pin | kind | value |
 |---|---|---|
-| VDDA/VSSA, VDDD/VSSD | supply | 1.08 to 1.32 V |
+| VDDA/VSSA, VDDD/VSSD | supply | 1.08 to 1.32 V each, independently |
 | VINP, VINN | analog in | 0.8 Vpp differential full scale about VCMO, from a 25 ohm source a side |
 | VCMO | analog out | the ladder's common mode, 0.66 V at mid trim, for the driver's common-mode loop |
 | VREFP, VREFN | analog in | 0.947 V and 0.435 V (decoupled on chip) |
 | IBIAS | analog in | 5 uA pushed into the pin |
 | CLK | digital in | 200 MS/s, 50 +-5 % duty |
-| PD | digital in | 1 = power-down; the clock may keep running |
-| TRIM_T<5:0>, TRIM_B<5:0> | digital in | static; code 32 is untrimmed; one code moves its end transition by 0.11 LSB |
+| PD | digital in | 1 = power-down, VDDD levels; the clock may keep running |
+| TRIM_T<5:0>, TRIM_B<5:0> | digital in | static, VDDD levels; code 32 is untrimmed; one code moves its end transition by 0.11 LSB, range +3.5 and -3.4 LSB |
 | RST_N | digital in | encoder reset, active low |
 | D<5:0> | digital out | offset binary, changes after CLK rising |
 
