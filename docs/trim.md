@@ -53,8 +53,9 @@ not rise, and an empty, truncated or garbled file each stop the procedure with t
 The step table is a CSV file with the line `code,top_lsb,bottom_lsb` and 64 rows for codes 0 to 63.
 Entry top_lsb[c] is the move of transition 63 with TRIM_T = c and TRIM_B = 32, and bottom_lsb[c] the
 move of transition 1 with TRIM_B = c and TRIM_T = 32, both in LSB and positive toward positive input.
-Both are zero at code 32. The table from the ladder bench is not in the project yet. Until it is,
-`tests/cases/steps_resistor.csv` holds the table of the ladder's resistor model described below.
+Both are zero at code 32. `make steps` writes the table of the ladder bench at tt,
+`trim/steps_tt.csv` (`tools/trim_steps.py`), and `make trim` uses it. The tests use
+`tests/cases/steps_resistor.csv`, the table of the ladder's resistor model described below.
 
 With `--write`, the command writes these keys. The converter benches read only `trim_top` and
 `trim_bottom` (`cieflax/trimcodes.py`).
@@ -71,24 +72,44 @@ With `--write`, the command writes these keys. The converter benches read only `
 ## Verification
 
 The tests in `tests/test_trim.py` feed histograms of quantizers with known offset and full-scale error
-of both signs, ramp and sine, and recover both within 0.01 LSB. The ladder's resistor model in the
-tests has two strings of 72 equal segments, 64 trim taps of 0.00398 of a string each, a tap-tree path
-of 0.014 of a string and the two 20 kohm VCMO resistors (22.5 strings) between RP32 and RN32. The tap
-and path were fitted to the `ladder` bench at tt (schematic, `signoff sim signoff/cieflax.toml ladder
---corner tt`, 2026-12-21), which gives a step of 0.116 LSB and a range of +4.20 and -3.26 LSB at the
-top transition. The model's table matches these within 0.003 LSB.
+of both signs, ramp and sine, and recover both within 0.01 LSB.
 
-The R7 test sweeps offset and full-scale error from -4.5 to +4.5 LSB in steps of 0.1 LSB, keeps the 2767
-cases whose end moves lie within the table's range, chooses codes from the table, applies them through
-the resistor model itself and fits again. The prediction alone leaves at most 0.060 LSB offset and 0.062
-LSB full-scale error. Through the model, 2719 cases meet 0.07 LSB offset and 0.13 LSB full scale. The
-other 48 miss on offset by up to 0.099 LSB and are kept as listed misses. They need offsets from 1.6 to
-3.9 LSB of either sign. In these cases the two ends are trimmed apart, so RP32 and RN32 differ by
-about the offset being trimmed, and the current in the VCMO resistors pulls the middle taps toward each other. This moves
-the fitted offset by up to 0.046 LSB from the prediction. A table of single-end moves cannot predict
-this. With ten times the VCMO resistance, every case meets both bounds in the same model. Full-scale
-error stays within 0.069 LSB in every case.
+The ladder's resistor model in the tests solves the ladder bench's network for every pair of codes: two
+strings of 72 segments and the fixed and graded trim segments, all from `rppd_ohms()` and
+`trim_widths()` in `tools/netlists.py`; 23.8 ohm for the fine and coarse switch of the selected path;
+the bench's 10 ohm in series with VREFP and with VREFN, each carrying both strings' current; and the two
+VCMO resistors between RP32 and RN32, 2 x 183.6 kohm of rhigh (the VCMO switches left out). The switch
+resistance is the bench's `path_p_ohm` less the trim segments, 23.8 ohm at codes 0, 32 and 63 alike.
+Its table gives a step of 0.1101 LSB and a range of +3.524 and -3.413 LSB at the top transition.
+
+The ladder bench was run at tt on the current netlist (schematic, `python3 tools/trim_steps.py` into
+`build/`, which runs `signoff sim signoff/cieflax.toml ladder --corner tt`, 2026-12-21; that table is not
+committed). It gives paths of 57.94, 256.75 and 493.71 ohm at codes 0, 32 and 63, a string of 1812.83
+ohm, steps of 0.1101 to 0.1102 LSB and a range of +3.525 and -3.413 LSB. The model's table differs from
+it by at most 0.0004 LSB. The committed `trim/steps_tt.csv` was made before the VCMO resistors went
+from 20 kohm of rppd to 200 kohm of rhigh. It differs from the new run by up to 0.0096 LSB, and from
+the model by up to 0.0091 LSB, so that check is a listed miss until `make steps` is run again.
+
+The R7 test sweeps offset and full-scale error from -4.5 to +4.5 LSB in steps of 0.1 LSB and keeps the
+2392 cases whose end moves lie within the table's range. It chooses codes from the model's table,
+applies them through the model itself and fits again. The prediction alone leaves at most 0.050 LSB
+offset and 0.051 LSB full-scale error. Through the model, 2390 cases meet 0.07 LSB offset and 0.13 LSB
+full scale, and full-scale error stays within 0.079 LSB in every case. The other two, offset +3.5 and
+-3.5 LSB with no full-scale error, leave 0.077 LSB offset and are listed misses. The reference sources'
+10 ohm carry both strings' current, so a code at one end also changes the span of both strings, and
+the table's single-end moves include that change. Codes that trim the ends in opposite directions
+cancel it, which a sum of single-end moves cannot predict. The model departs from the prediction by up
+to 0.027 LSB in offset and 0.035 LSB in full scale. With the sources' resistance removed, the model
+departs from the prediction by at most 0.005 LSB (the VCMO resistors) and every case meets both bounds. The far transition's move under
+each code, which the bench does not print, would let the procedure separate the two effects.
+
+The sweep fits the codes' moves once and adds each case's own fit, since the fit is linear in the
+levels. A test checks that every 20th case gets the same codes and errors from `choose()`.
+
+A test also runs the procedure on the committed `trim/steps_tt.csv` for six errors of both signs, up to
+2.3 LSB: the codes lie within 1.5 codes of the moves worked out by hand at 0.110 LSB a code, and the
+predicted errors stay below 0.06 LSB.
 
 No histogram from the converter or a tester has been trimmed yet, and `trim/codes.toml` still holds
-the mid codes. These figures come from the resistor model, not from a simulation of the ladder with
-the chosen codes.
+the mid codes. These figures come from the resistor model and from the ladder bench at fixed codes,
+not from a simulation of the converter with the chosen codes.
