@@ -241,8 +241,6 @@ def test_resistor_model_is_near_the_ladder_bench_table():
     assert np.allclose(model.bottom_lsb, -model.top_lsb)
 
 
-@pytest.mark.xfail(strict=False, reason="trim/steps_tt.csv was made before the vcmo links went from 20 to 200 kohm; "
-                                        "the ladder bench on the current netlist (2026-12-21) agrees within 0.0005 lsb")
 def test_resistor_model_matches_the_ladder_bench_table():
     assert table_difference(trim.read_steps(RESISTOR_TABLE), trim.read_steps(BENCH_TABLE)) < 0.002
 
