@@ -302,7 +302,9 @@ let vbn_tau_ns = 1e9 / (2 * pi * fcorner)
 set fcorner = $&fcorner
 set vbn_tau_ns = $&vbn_tau_ns
 save i(vsense) i(vdda) v(vbn) v(vddp) v(vbp) v(pd)
-tran 20p 250n
+* a 100 ps print step and 150 ns: the recovery is read to 1 % of a current that settles within about
+* 50 ns, and the extracted array makes each time point dear
+tran 100p 150n
 let excursion = abs(v(vbn) - $vbn_v)
 let upper = 1.01 * $ifinal
 let lower = 0.99 * $ifinal
@@ -314,8 +316,8 @@ let tlower = -1
 let tupper = 0
 meas tran pdavg avg i(vdda) from=5n to=19n
 meas tran pdarray avg i(vsense) from=5n to=19n
-meas tran iend avg i(vsense) from=240n to=250n
-meas tran vbnpeak max excursion from=20n to=250n
+meas tran iend avg i(vsense) from=140n to=150n
+meas tran vbnpeak max excursion from=20n to=150n
 meas tran tlower when i(vsense) = lower cross=last
 meas tran tupper when i(vsense) = upper cross=last
 let pd_current_ua = -pdavg * 1e6
