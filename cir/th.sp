@@ -9,10 +9,11 @@ XCWT TOP VSSA cparasitic c=20f
 XCWB BOTTOM VSSA cparasitic c=20f
 XCWG GATE VSSA cparasitic c=15f
 
-* hold: top to vdda, bottom to vssa
+* hold: top to vdda, bottom to vssa; the grounding switch also holds the bottom plate while the
+* top plate meets the gate at track start; at 12u the plate fell to -0.14 v at fast (3 pf load)
 * the pmos wells sit on the top plate, the highest node in track
 XMCT TOP GATE VDDA TOP sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XMCB BOTTOM ENABLE_B VSSA VSSA sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XMCB BOTTOM ENABLE_B VSSA VSSA sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 
 * track: top to the gate, bottom to the input
 XMT GATE PASS TOP TOP sg13_lv_pmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
@@ -41,8 +42,9 @@ XMGR DISCHARGE ENABLE_B VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.3
 XMIP PHI_B PHI_TRK VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMIN PHI_B PHI_TRK VSSA VSSA sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
-* power-down inverter
-XMDP PD_B PD VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* power-down inverter; the bottom plates kick pd_b through the pass-node switches' gates at
+* track start, and a 1u pull-up let it reach 1.52 v at fast
+XMDP PD_B PD VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMDN PD_B PD VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * enable_b = not (phi and not pd), three gates after phi: grounds the bottom plates, parks
@@ -51,8 +53,10 @@ XMEP1 ENABLE_X PHI_B VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p 
 XMEP2 ENABLE PD ENABLE_X VDDA sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMEN1 ENABLE PHI_B VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMEN2 ENABLE PD VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBP ENABLE_B ENABLE VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBN ENABLE_B ENABLE VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBP ENABLE_B ENABLE VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 8u pull-down: the grounding switch turns off as the bottom switch turns on; with 2u the
+* input reached vssa through both for about 0.1 ns at each track start
+XMBN ENABLE_B ENABLE VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * switches
 XSP VINP VHP PHI_TRK PHI_B ENABLE_B PD PD_B VDDA VSSA bootstrapped_switch
