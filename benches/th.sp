@@ -51,16 +51,14 @@ rsourcen innr inn 25
 
 xdut inp inn hp hn phi pd vdda 0 th
 
-* load: the preamp array on the bias block and the ladder; the hold lines carry 690 ff of wiring
-* extracted from the drawn array, of which the array's netlist already holds 120 ff
+* load: the preamp array, extracted from its layout with its wiring (about 690 ff on each hold line),
+* on the bias block and the ladder
 xarray hp hn
 + rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14 rp15 rp16 rp17 rp18 rp19 rp20 rp21 rp22 rp23 rp24 rp25 rp26 rp27 rp28 rp29 rp30 rp31 rp32 rp33 rp34 rp35 rp36 rp37 rp38 rp39 rp40 rp41 rp42 rp43 rp44 rp45 rp46 rp47 rp48 rp49 rp50 rp51 rp52 rp53 rp54 rp55 rp56 rp57 rp58 rp59 rp60 rp61 rp62 rp63 rp64
 + rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15 rn16 rn17 rn18 rn19 rn20 rn21 rn22 rn23 rn24 rn25 rn26 rn27 rn28 rn29 rn30 rn31 rn32 rn33 rn34 rn35 rn36 rn37 rn38 rn39 rn40 rn41 rn42 rn43 rn44 rn45 rn46 rn47 rn48 rn49 rn50 rn51 rn52 rn53 rn54 rn55 rn56 rn57 rn58 rn59 rn60 rn61 rn62 rn63 rn64
 + outp0 outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 outp9 outp10 outp11 outp12 outp13 outp14 outp15 outp16 outp17 outp18 outp19 outp20 outp21 outp22 outp23 outp24 outp25 outp26 outp27 outp28 outp29 outp30 outp31 outp32 outp33 outp34 outp35 outp36 outp37 outp38 outp39 outp40 outp41 outp42 outp43 outp44 outp45 outp46 outp47 outp48 outp49 outp50 outp51 outp52 outp53 outp54 outp55 outp56 outp57 outp58 outp59 outp60 outp61 outp62 outp63 outp64
 + outn0 outn1 outn2 outn3 outn4 outn5 outn6 outn7 outn8 outn9 outn10 outn11 outn12 outn13 outn14 outn15 outn16 outn17 outn18 outn19 outn20 outn21 outn22 outn23 outn24 outn25 outn26 outn27 outn28 outn29 outn30 outn31 outn32 outn33 outn34 outn35 outn36 outn37 outn38 outn39 outn40 outn41 outn42 outn43 outn44 outn45 outn46 outn47 outn48 outn49 outn50 outn51 outn52 outn53 outn54 outn55 outn56 outn57 outn58 outn59 outn60 outn61 outn62 outn63 outn64
 + eqb vbn vbp vddp 0 preamp_array
-xwirep hp 0 cparasitic c=570f
-xwiren hn 0 cparasitic c=570f
 
 * on-resistance: copies at the input extremes and at mid-scale, 200 ua drawn through each switch
 btop rtop 0 v = v(vcmo) + 0.2
