@@ -15,7 +15,7 @@ def main():
     top, bottom = trimcodes.read()
     run = testbench.Run(cycles=WARM_UP + SAMPLES + testbench.LATENCY, name="adc", trim_top=top, trim_bottom=bottom,
                         input_source=testbench.sine(AMPLITUDE, SIGNAL_BIN, SAMPLES))
-    record, rising = testbench.simulate(run, corner, minutes=55)
+    record, rising = testbench.simulate(run, corner)
     words = testbench.codes(record, rising, corner["vddd"])[WARM_UP:WARM_UP + SAMPLES]
     result = spectrum.analyse(words, SIGNAL_BIN)
     start, stop = rising[WARM_UP], rising[WARM_UP + SAMPLES]

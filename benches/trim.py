@@ -19,7 +19,7 @@ def main():
     levels = np.concatenate([np.full(WARM_UP, inputs[0]), inputs]) * testbench.LSB
     run = testbench.Run(cycles=levels.size + testbench.LATENCY, input_source=testbench.sampled_ramp(levels),
                         trim_top=top, trim_bottom=bottom, name="trim")
-    record, rising = testbench.simulate(run, corner, minutes=40)
+    record, rising = testbench.simulate(run, corner)
     words = testbench.codes(record, rising, corner["vddd"])[WARM_UP:WARM_UP + inputs.size]
     fit = transitions.offset_full_scale_ends(inputs, words, TRANSITIONS_EACH)
     print(f"* schematic; vernier ramp of {inputs.size} samples, step 64/{STEPS} lsb, over transitions 1-"

@@ -25,7 +25,7 @@ def main():
                           power_down=((0.0, 1), (release, 0)), name="wake")
     awake = testbench.Run(cycles=REFERENCE_CYCLES, input_source=source, trim_top=top, trim_bottom=bottom, name="awake")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(testbench.simulate, run, corner, 20) for run in (woken, awake)]
+        runs = [pool.submit(testbench.simulate, run, corner) for run in (woken, awake)]
         (record, rising), (reference, reference_rising) = [run.result() for run in runs]
     times = testbench.sample_times(rising)[testbench.LATENCY:]
     words = testbench.codes(record, rising, corner["vddd"])

@@ -204,8 +204,11 @@ wrdata {run.name}.txt d0 d1 d2 d3 d4 d5 clk vdda vssa vddd vssd i(vdda) i(vddd) 
 ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector")
 
 
-def simulate(run, corner, minutes=60):
-    """Run ngspice in a folder of the run's own name. Returns the records and the rising clock edges."""
+def simulate(run, corner):
+    """Run ngspice in a folder of the run's own name. Returns the records and the rising clock edges.
+
+    No clock time limits the run: its length is set by its cycles, and the bench's own `minutes` in the
+    sign-off configuration ends a run that hangs."""
     folder = corner["folder"] / run.name
     folder.mkdir(exist_ok=True)
     vvp = folder / "encoder.vvp"
@@ -218,7 +221,7 @@ def simulate(run, corner, minutes=60):
     (folder / f"{run.name}.sp").write_text(text)
     log = folder / f"{run.name}.log"
     started = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", f"{run.name}.sp", "-o", log.name], cwd=folder, timeout=minutes * 60,
+    done = subprocess.run(["ngspice", "-b", f"{run.name}.sp", "-o", log.name], cwd=folder,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     trouble = ERROR.findall(log.read_text(errors="replace")) if log.exists() else ["no log"]
     if done.returncode or trouble:

@@ -113,41 +113,57 @@ that of the mid trim codes: the trim procedure that chooses codes is not built y
 ## Running it
 
 Two commands do everything on a machine of this kind (Debian with the IHP SG13G2 kit under `PDK_ROOT`,
-ngspice 45, Icarus Verilog and `signoff` installed):
+ngspice 45, Icarus Verilog, KLayout and `signoff` installed). Each installs the Python packages it
+imports (numpy, scipy, matplotlib, pytest) first:
 
 ```
 make demo     # the converter at tt on a 96.875 MHz sine: prints SNDR, ENOB and power, writes docs/spectrum_tt.png
 make check    # the tests, the pending list and the sign-off of every configuration (what .ci/run calls)
 ```
 
-`make demo` runs the `adc` bench through `signoff sim` (about 25 minutes on one core) and draws the
-spectrum of its 64 codes. `.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest) and
-then runs `make check`.
+`make demo` runs the `adc` bench through `signoff sim` and draws the spectrum of its 64 codes.
+`.ci/run` installs make and pip from Debian's packages, checks that the machine's own tools are there,
+and runs `make check`.
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of the
-specification at the tt, slow and fast corners and runs the planted faults. Its last line is the verdict:
-only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`, which CI prints, with its best figure and reason.
+specification at the tt, slow and fast corners, the drawn array's DRC, LVS and extraction, and the
+planted faults. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending`, which CI prints, with its best figure and
+reason.
 
-## Methods
+Other targets, none of them run by CI:
 
-Every converter bench runs the whole converter as transistors (about 2,400 MOS with OSDI PSP models and
-about 1,400 rppd and cap_cmim instances) with the encoder RTL co-simulated by Icarus, through ngspice 45
-with one thread, KLU and the trapezoidal method, saving only the output bits and the supply currents.
+| target | what it does |
+|---|---|
+| `make trim` | the tester histogram at tt on transistors (`histogram` bench, six runs side by side, about 570 converter cycles) and the trim codes that `cieflax/trim.py` picks from it: writes `trim/histogram_tt.csv` and `trim/codes.toml` |
+| `make steps` | the ladder's trim-step table `trim/steps_tt.csv` from the ladder bench at tt |
+| `make layout` | the drawn unit, slice and array (`build/layout/*.gds`, never committed) and their LVS schematics |
+| `make crossings` | each block's bench at the four crossings of `crossings/crossings.toml`, outputs in `build/crossings/` |
+| `make vcmo` | the trim bench at tt with the input common mode 10 mV above and below VCMO |
+| `make seeds` | the `adc` bench at tt with three fixed mismatch seeds |
+| `make converged` | the `adc` bench at tt at reltol 1e-4 |
 
-| measured | figure | run |
-|---|---|---|
-| cost of one clock cycle at tt, four runs side by side | about 15 s | a 25 ns transient of the converter with `rusage`, 2026-12-20 |
-| cost of one clock cycle in the `adc` bench at tt, eight runs side by side | 23 s (74 cycles in 28.8 min) | `signoff sim signoff/cieflax.toml adc --corner tt`, 2026-12-20 |
-| the same at slow and fast | 30.7 and 27.9 min a run | `signoff sim ... adc --corner slow` and `--corner fast` |
-| CI's wall time on 8 cores | 59 min (3,537 s) | `bash .ci/run` on a clean clone, 2026-12-20 |
+## Trim
 
-The longest runs are the vernier-ramp benches (`trim` and `untrim`, 90 samples and two cycles of latency),
-about 35 minutes each with eight runs side by side. CI aims at 30 minutes; it does not meet that aim with three corners of four
-whole-converter benches on 8 cores, and the figure above is what it took.
+The production trim is described in `docs/trim.md`. At tt the tester histogram of `make trim` (546
+samples of a slow ramp at the mid codes, run of 2026-12-21, schematic with the extracted array) gives
+an untrimmed offset of +1.05 LSB and a full-scale error of -0.16 LSB; the procedure picks TRIM_T = 39
+and TRIM_B = 21, which the step table predicts to leave -0.01 LSB and +0.04 LSB. Its narrowest code got
+7 hits, one short of the 8 a code that the procedure asks for: the ramp gives 8 a LSB on average, and
+narrow codes get fewer. The converter benches apply those codes at every corner.
+
+TRIM_FIGURES
+
+## Cost
+
+Every converter bench runs the whole converter as transistors, the array extracted from its layout,
+with the encoder RTL co-simulated by Icarus, through ngspice 45 with one thread, KLU and the
+trapezoidal method at reltol 1e-3, a 200 ps print step, saving only the output bits, the supplies and
+their currents. Its cost follows the number of simulated clock cycles, which `cieflax/cost.py` counts
+from the benches' own constants and the rows' corners; `tests/test_cost.py` fails above 500 cycles in
+one CI run or a run over 70.
+
+COST_TABLE
 
 The spectrum in `docs/spectrum_tt.png` is drawn by `cieflax/plot_spectrum.py` from the codes of the `adc`
 bench at tt (`make demo` writes it again).
-
-Every figure in this file states whether it comes from the schematic, from an extracted layout or from
-the model. Nothing is drawn yet and the model is not built, so all figures are schematic.

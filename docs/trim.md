@@ -82,13 +82,11 @@ VCMO resistors between RP32 and RN32, 2 x 183.6 kohm of rhigh (the VCMO switches
 resistance is the bench's `path_p_ohm` less the trim segments, 23.8 ohm at codes 0, 32 and 63 alike.
 Its table gives a step of 0.1101 LSB and a range of +3.524 and -3.413 LSB at the top transition.
 
-The ladder bench was run at tt on the current netlist (schematic, `python3 tools/trim_steps.py` into
-`build/`, which runs `signoff sim signoff/cieflax.toml ladder --corner tt`, 2026-12-21; that table is not
-committed). It gives paths of 57.94, 256.75 and 493.71 ohm at codes 0, 32 and 63, a string of 1812.83
+The committed `trim/steps_tt.csv` comes from the ladder bench at tt on the current netlist (schematic,
+`python3 tools/trim_steps.py`, which runs `signoff sim signoff/cieflax.toml ladder --corner tt`,
+2026-12-21). It gives paths of 57.94, 256.75 and 493.71 ohm at codes 0, 32 and 63, a string of 1812.83
 ohm, steps of 0.1101 to 0.1102 LSB and a range of +3.525 and -3.413 LSB. The model's table differs from
-it by at most 0.0004 LSB. The committed `trim/steps_tt.csv` was made before the VCMO resistors went
-from 20 kohm of rppd to 200 kohm of rhigh. It differs from the new run by up to 0.0096 LSB, and from
-the model by up to 0.0091 LSB, so that check is a listed miss until `make steps` is run again.
+it by at most 0.0004 LSB.
 
 The R7 test sweeps offset and full-scale error from -4.5 to +4.5 LSB in steps of 0.1 LSB and keeps the
 2392 cases whose end moves lie within the table's range. It chooses codes from the model's table,
@@ -110,6 +108,7 @@ A test also runs the procedure on the committed `trim/steps_tt.csv` for six erro
 2.3 LSB: the codes lie within 1.5 codes of the moves worked out by hand at 0.110 LSB a code, and the
 predicted errors stay below 0.06 LSB.
 
-No histogram from the converter or a tester has been trimmed yet, and `trim/codes.toml` still holds
-the mid codes. These figures come from the resistor model and from the ladder bench at fixed codes,
-not from a simulation of the converter with the chosen codes.
+The converter's own tester histogram at tt (`make trim`, `trim/histogram_tt.csv`) gives an untrimmed
+offset of +1.05 LSB and a full-scale error of -0.16 LSB, and the procedure picks TRIM_T = 39 and
+TRIM_B = 21 (`trim/codes.toml`), predicted to leave -0.01 and +0.04 LSB. The `trim` bench measures the
+converter with those codes at tt, slow and fast; its figures are in the README.
