@@ -55,60 +55,41 @@ The generated netlists are written by `tools/netlists.py` (`make netlists`); edi
 
 ## Results
 
-Every figure below comes from one run, `bash .ci/run` on a clean clone of commit 02ce53e on 2026-12-20
-(`signoff run signoff/cieflax.toml`, verdict `SIGNOFF OPEN`), and every one is from the schematic: no
-block is drawn yet, and the model is not built. The table is printed by `tools/results_table.py` from
-that run's `build/signoff/cieflax/spec/values.csv`. A pending row stands in `signoff/pending` with its
-reason; "not measured" means that its bench does not exist yet.
+The figures below come from the schematic with the drawn preamp array and slice simulated extracted,
+on 2026-12-21. No single run made all of them this round: the clean-clone CI run of commit 3b48fce
+(`bash .ci/run`) gave the block benches, `pd`, `slice`, `untrim` and `wake` at tt, and its converter
+runs at slow and fast stopped on a time limit of their own (`docs/notes/converter-run-timeouts.md`),
+which commit 8007465 removed. `wake` at slow and fast and `trim` at tt were then run with
+`signoff sim` on that commit. `adc` at tt is a run on commit 3d17129's circuit (with a592c61's operating-point shunt), before
+the two-level ladder and the latch's and the T/H's changes, at the mid trim codes; `adc` at slow and fast and `trim` at slow and fast were
+not run on this circuit. `signoff/pending` lists every row not met, with its figure and reason.
 
-| row | figure | limit | corners | worst | where | source | status |
-|---|---|---|---|---|---|---|---|
-| sndr_model | model.sndr_db | >= 31.9 dB | tt, slow, fast | not measured | | | pending |
-| sndr_250_model | model.sndr_250_db | >= 31.9 dB | tt, slow, fast | not measured | | | stretch |
-| dnl_model | model.dnl_p95_lsb | <= 0.7 LSB | tt, slow, fast | not measured | | | pending |
-| inl_model | model.inl_p95_lsb | <= 0.75 LSB | tt, slow, fast | not measured | | | pending |
-| offset_trimmed | trim.offset_lsb | <= 0.5 LSB | tt, slow, fast | 0.0356 | slow | schematic | met |
-| fullscale_trimmed | trim.fullscale_lsb | <= 0.5 LSB | tt, slow, fast | 0.8761 | fast | schematic | pending |
-| offset_untrimmed | untrim.offset_lsb | printed LSB | tt | 0.0195 | tt | schematic | stretch |
-| fullscale_untrimmed | untrim.fullscale_lsb | printed LSB | tt | 0.7315 | tt | schematic | stretch |
-| preamp_offset_sigma | slice.offset_mv | <= 1.5 mV | tt, slow, fast | 1.174 | fast, sigma of 60 samples | schematic | met |
-| wake_up | wake.settle_ns | <= 100 ns | tt, slow, fast | 52.5 | slow | schematic | met |
-| power | adc.power_mw | <= 12 mW | tt | 10.46 | tt | schematic | met |
-| pd_current | pd.current_ua | <= 20 uA | tt, slow, fast | 19.13 | fast temp=85 | schematic | met |
-| function_tt | adc.sndr_db | >= 31.9 dB | tt | 35.76 | tt | schematic | met |
-| function | adc.sndr_db | >= 31.9 dB | tt, slow, fast | 33.96 | slow | schematic | met |
-| model_agreement | adc.agree_db | <= 2 dB | tt | not measured | | | pending |
-| encoder_bench | logic.failures | <= 0 | tt | not measured | | | pending |
-| encoder_reset | logic.reset_unknowns | <= 0 | tt | not measured | | | pending |
-| encoder_route | flow.violations | <= 0 | tt | not measured | | | pending |
-| encoder_setup | flow.setup_slack_ns | >= 0 ns | tt | not measured | | | pending |
-| encoder_hold | flow.hold_slack_ns | >= 0 ns | tt | not measured | | | pending |
-| encoder_period | flow.period_ns | <= 5 ns | tt | not measured | | | pending |
-| encoder_derate | flow.derate_pct | >= 5 % | tt | not measured | | | pending |
-| preamp_gain | preamp.gain | >= 3.5 | tt | 4.617 | tt | schematic | met |
-| preamp_saturation | preamp.sat_margin_mv | >= 0 mV | tt | 128.6 | tt | schematic | met |
-| trim_step | ladder.trim_step_top_lsb | <= 0.125 LSB | tt | 0.1161 | tt | schematic | met |
-| trim_range | ladder.trim_range_top_at_0_lsb | >= 3 LSB | tt | 4.197 | tt | schematic | met |
-| vcmo_hold | ladder.vcmo_pd_shift_abs_mv | <= 5 mV | tt | 0.4345 | tt | schematic | met |
-| bias_recovery | bias.recovery_ns | <= 20 ns | tt | 40.36 | tt | schematic | pending |
-| vbn_time_constant | bias.vbn_tau_ns | <= 5 ns | tt | 4.214 | tt | schematic | met |
-| preamp_low_supply | preamp.sat_margin_mv | >= 0 mV | fast | -31.87 | fast vdd=1.08 | schematic | pending |
-| array_ends | array_ends.end_error_worst_lsb | <= 0.1 LSB | tt | 0.07036 | tt | schematic | met |
-| th_settling | th.settle_ps | <= 1650 ps | tt | 1315 | tt | schematic | met |
-| th_drift | th.drift_mv | <= 3.1 mV | tt | 3.458 | tt | schematic | pending |
-| th_hd3 | th.hd3_dbc | <= -45 dBc | tt | -74.96 | tt | schematic | met |
-| th_on_resistance | th.ron_ohm | <= 25 ohm | tt | 8.402 | tt | schematic | met |
-| th_stress | th.stress_v | <= 1.5 V | tt | 1.365 | tt | schematic | met |
-| latch_decision | latch.decision_ps | <= 200 ps | tt | 261.1 | tt | schematic | pending |
-| latch_kickback | latch.kickback_mv | <= 5 mV | tt | 363.3 | tt | schematic | pending |
-| clock_track_delay | clkgen.trk_rise_ps | >= 300 and <= 600 ps | tt | 543.9 | tt | schematic | met |
+| row | limit | tt | slow | fast | run | status |
+|---|---|---|---|---|---|---|
+| function_tt, function (adc.sndr_db) | >= 31.9 dB | 37.3 | not run | not run | adc, circuit of 3d17129, mid codes | met at tt |
+| power (adc.power_mw) | <= 12 mW | 10.72 (9.72 transistors, 1.0 encoder estimate) | | | adc, circuit of 3d17129 | met |
+| offset_trimmed (trim.offset_lsb) | <= 0.5 LSB | TRIM_OFFSET_TT | not run | not run | trim, codes 39 and 21 | TRIM_STATUS |
+| fullscale_trimmed (trim.fullscale_lsb) | <= 0.5 LSB | TRIM_FS_TT | not run | not run | trim, codes 39 and 21 | TRIM_STATUS |
+| offset_untrimmed, fullscale_untrimmed | printed | 1.05, 0.16 | | | untrim, from the tester histogram | stretch |
+| preamp_offset_sigma (slice.offset_mv) | <= 1.5 mV | 1.18 | 1.18 | 1.19 | slice, extracted slice, 60 seeds, CI run | met |
+| wake_up (wake.settle_ns) | <= 100 ns | 20.8 | 20.8 | 20.8 | wake | met |
+| pd_current (pd.current_ua, 85 C) | <= 20 uA | 10.7 | 9.7 | 15.2 | pd, CI run | met |
+| pd_split_supply | <= 20 uA | | | 14.8 (VDDD 1.08 V) | pd, `signoff sim` | met |
+| preamp_gain, preamp_saturation | >= 3.5, >= 0 mV | 4.62, 129 | 4.73, 91 | 4.37, 174 | preamp, CI run | met |
+| preamp_low_supply | >= 0 mV | | | -31.9 (1.08 V) | preamp, CI run | pending |
+| ladder rows (step, monotonic, range, switches, path share, vcmo_hold) | see `signoff/cieflax.toml` | step 0.1102, range +3.52, 28160 um, 5.57 pF, VCMO 0.45 mV | 0.1101, +3.52, 5.07 pF, 0.68 mV | 0.1103, +3.53, 6.34 pF, 0.08 mV | ladder, CI run | met |
+| array_ends | <= 0.1 LSB | 0.070 | 0.026 | 0.144 | array_ends, extracted array, CI run | pending |
+| th rows | see `signoff/pending` | settle 1611 ps, drift 2.14 mV | settle 1885 ps, drift 4.98 mV | settle 1521 ps, drift 3.94 mV | th, before the extracted array | settle and drift pending |
+| latch rows | see `signoff/pending` | decision 291 ps, margin -59 ps | 577 ps, -38 ps | 185 ps, -103 ps | latch, CI run | pending but for kickback, settle and correctness |
+| bias_recovery, vbn_time_constant | <= 20 ns, <= 5 ns | 40.4 ns, 4.2 ns (before this round) | | | bias | recovery pending |
+| model, encoder and flow rows | | not built | | | | pending |
 
-The converter's SNDR on its 64-sample record is 35.8 dB at tt, 34.0 dB at slow and 37.0 dB at fast;
-power at tt is 10.46 mW, of which 9.46 mW is drawn by the transistors and 1.0 mW is the encoder's
-planning estimate (the encoder runs as RTL and draws nothing in simulation). The full-scale error is
-that of the mid trim codes: the trim procedure that chooses codes is not built yet.
+SNDR at tt rose from 35.8 dB to 37.3 dB between the previous round's CI run and the run on 3d17129's
+circuit, which also carried the package model, so its supplies drooped by 7.3 mV (VDDA) and 16.4 mV (VDDD).
 
 ![spectrum at tt](docs/spectrum_tt.png)
+
+The spectrum was drawn from the previous round's `adc` run at tt and has not been drawn again.
 
 ## Running it
 
@@ -152,7 +133,6 @@ and TRIM_B = 21, which the step table predicts to leave -0.01 LSB and +0.04 LSB.
 7 hits, one short of the 8 a code that the procedure asks for: the ramp gives 8 a LSB on average, and
 narrow codes get fewer. The converter benches apply those codes at every corner.
 
-TRIM_FIGURES
 
 ## Cost
 
@@ -163,7 +143,27 @@ their currents. Its cost follows the number of simulated clock cycles, which `ci
 from the benches' own constants and the rows' corners; `tests/test_cost.py` fails above 500 cycles in
 one CI run or a run over 70.
 
-COST_TABLE
+| bench | cycles of each run at one corner | corner runs in one CI run | cycles in one CI run |
+|---|---|---|---|
+| `adc` | 68.0 (1 warm-up, 64 samples, 2 of latency) | 3 | 204.1 |
+| `trim` | 50.0 (46 ramp samples over 14 transitions at each end) | 3 | 150.1 |
+| `wake` | 27.0 + 8.0 (20 ns asleep and 100 ns awake; the reference) | 3 | 105.2 |
+| `pd` | 4.0 | 7 (3 corners, the split supply, 3 reruns of the planted fault) | 28.0 |
+| `untrim` | none: read from the committed tester histogram | 1 | 0 |
+| all | | | 487.5, against 500; longest run 68.0, against 70 |
+
+The counts come from `python3 -m cieflax.cost` (the benches' own constants). The previous round ran 778
+cycles.
+
+| measured | figure | run |
+|---|---|---|
+| seconds a cycle, eight to eleven runs side by side | 42 to 47 s for the converter with the extracted array and the package (38.7 s before both) | `adc` at tt on 3d17129's circuit (46.7 s); the six `histogram` runs of `make trim` (46.1 to 46.9 s); `wake` at tt in the CI run of 3b48fce (42.5 s); `adc` at tt on the previous round's circuit with this round's bench (38.7 s) |
+| seconds a cycle, one run alone | not measured this round; 15 s with four side by side for the previous circuit | the machine was never idle while the runs of this round were made |
+| CI's wall time on 8 cores | not measured this round: the clean-clone run of 3b48fce lost its converter runs at slow and fast to their own time limit | `bash .ci/run`, 2026-12-21 |
+| estimate for 2 cores | about 6 hours, against 100 minutes | the CPU time of this round's runs: about 320 CPU-minutes for the converter benches at 45 s a cycle and about 440 for the block benches, whose loads grew (the extracted array in `bias`, `th`, `array_ends`; the bias block and ladder in `th`; 129 operating points in `ladder`; 24 latch offset samples) |
+
+The cycle bars hold; the wall-time aim of 30 minutes and the 2-core bar of 100 minutes do not. The block
+benches now cost more than the converter benches, and are the next place to cut.
 
 The spectrum in `docs/spectrum_tt.png` is drawn by `cieflax/plot_spectrum.py` from the codes of the `adc`
 bench at tt (`make demo` writes it again).
