@@ -32,7 +32,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("codes")
     parser.add_argument("png")
-    parser.add_argument("--title", default="whole converter, schematic, tt, 200 MS/s, 96.875 MHz input")
+    parser.add_argument("--title", default="whole converter, schematic with the array extracted, tt, 200 MS/s, 96.875 MHz input")
     arguments = parser.parse_args()
     codes = read_codes(arguments.codes)
     result = spectrum.analyse(codes, SIGNAL_BIN)

@@ -89,7 +89,20 @@ circuit, which also carried the package model, so its supplies drooped by 7.3 mV
 
 ![spectrum at tt](docs/spectrum_tt.png)
 
-The spectrum was drawn from the previous round's `adc` run at tt and has not been drawn again.
+The spectrum is drawn from the codes of the `adc` run at tt on 3d17129's circuit, at the mid trim codes.
+
+## Layout
+
+The preamp unit, the seven-unit slice and the 65-unit array are drawn by `layout/preamp_array.py` with
+the kit's PCells (`layout/README.md`): units at a 17.0 um pitch in one row with a shorted dummy unit at
+each end, the four input devices of a unit side by side between dummies with each output's pair on a
+common centroid, the averaging links in their own row with dummy links at both ends, and tap rings on
+VSSA and VDDP. `signoff run signoff/preamp_array.toml` (2026-12-21, on the drawing of this round) found
+no DRC error and an LVS match on all three cells, extracted them (capacitance only) and caught the
+planted layout fault; verdict `SIGNOFF PASS`. Areas: unit 2,644 um2, slice 23,792 um2, array
+177,110 um2 (1139 x 155.5 um). Density and antenna rules were not run.
+
+![the drawn slice](docs/preamp_slice7_layout.png)
 
 ## Running it
 
