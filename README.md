@@ -80,8 +80,8 @@ not run on this circuit. `signoff/pending` lists every row not met, with its fig
 | ladder rows (step, monotonic, range, switches, path share, vcmo_hold) | see `signoff/cieflax.toml` | step 0.1102, range +3.52, 28160 um, 5.57 pF, VCMO 0.45 mV | 0.1101, +3.52, 5.07 pF, 0.68 mV | 0.1103, +3.53, 6.34 pF, 0.08 mV | ladder, CI run | met |
 | array_ends | <= 0.1 LSB | 0.070 | 0.026 | 0.144 | array_ends, extracted array, CI run | pending |
 | th rows | see `signoff/pending` | settle 1611 ps, drift 2.14 mV | settle 1885 ps, drift 4.98 mV | settle 1521 ps, drift 3.94 mV | th, before the extracted array | settle and drift pending |
-| latch rows | see `signoff/pending` | decision 291 ps, margin -59 ps | 577 ps, -38 ps | 185 ps, -103 ps | latch, CI run | pending but for kickback, settle and correctness |
-| bias_recovery, vbn_time_constant | <= 20 ns, <= 5 ns | 40.4 ns, 4.2 ns (before this round) | | | bias | recovery pending |
+| latch rows | see `signoff/pending` | decision 291 ps, margin -59 ps, offset sigma 4.8 mV | 577 ps, -38 ps, 5.3 mV | 185 ps, -103 ps, 4.4 mV | latch and latch_offset, CI run | pending but for kickback, settle and correctness |
+| bias_recovery, vbn_time_constant | <= 20 ns, <= 5 ns | 40.4 ns, 4.40 ns | | | bias, extracted array, CI run | recovery pending |
 | model, encoder and flow rows | | not built | | | | pending |
 
 SNDR at tt rose from 35.8 dB to 37.3 dB between the previous round's CI run and the run on 3d17129's

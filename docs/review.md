@@ -17,7 +17,7 @@ Figures come from the schematic unless the row says extracted. The run that made
 | R3 | NMOS trim switches at the VREFN ends are near threshold at slow | PMOS selection at the VREFP ends only, in an n-well on VREFP; since D7 two switches in every path | bench `ladder` (`path_share_*_pct` against the tt value at every corner) | met: the selected path's share of a string moves at most 0.083 % between corners (ladder bench at tt, slow and fast), against 0.25 % |
 | R4 | a 1 LSB-per-sample ramp cannot resolve 0.5 LSB offset and full-scale rows | vernier ramp of step 64/83 LSB (`cieflax/transitions.py`); since D9 over 14 transitions at each end | `tests/test_transitions.py` | met: on an ideal quantizer the end-region fit recovers +-0.3 LSB offset and full-scale errors within 0.05 and 0.08 LSB at every start phase; with 0.14 LSB threshold scatter its p95 errors against the whole fit are 0.085 and 0.101 LSB (the whole ramp: 0.054 and 0.081 LSB) |
 | R5 | input common mode away from the ladder's shifts full scale | VCMO from the strings' middle taps, now through 200 kohm each; converter benches take their common mode from the VCMO pin | `make vcmo`: the trim bench at tt with the input common mode at VCMO +-10 mV, outside CI | open: the trim runs at VCMO +-10 mV (`make vcmo`) have not been made |
-| R6 | VBN cannot recover within 100 ns after power-down; the wake reference came from an unsettled run | low-impedance VBN driver; the wake bench takes its settled code from a run that never enters power-down | `wake.settle_ns`; bench `bias` (`recovery_ns`, `vbn_tau_ns`) | `wake.settle_ns` 20.8 ns at tt, slow and fast (met); VBN time constant 4.2 ns at tt before this round; array current within 1 % after 40.4 ns against 20 (row `bias_recovery`, pending); the bias rows run at tt only, for the bench's cost with the extracted array |
+| R6 | VBN cannot recover within 100 ns after power-down; the wake reference came from an unsettled run | low-impedance VBN driver; the wake bench takes its settled code from a run that never enters power-down | `wake.settle_ns`; bench `bias` (`recovery_ns`, `vbn_tau_ns`) | `wake.settle_ns` 20.8 ns at tt, slow and fast (met); VBN time constant 4.40 ns at tt (bias bench with the extracted array, CI run of 3b48fce); array current within 1 % after 40.4 ns against 20 (row `bias_recovery`, pending); the bias rows run at tt only, for the bench's cost with the extracted array |
 | R7 | a trim that moves both ends together is coarser than the rows allow | one 6-bit code per end transition, equal steps of 0.11 LSB since D7 | bench `ladder` (step and range rows at every corner); `tests/test_trim.py` on the ladder's resistor model | met on the ladder (step 0.110 LSB, range +3.52 and -3.41 LSB at every corner, CI run of 3b48fce); on the resistor model 2390 of 2392 cases meet 0.07 and 0.13 LSB, and the two others, offsets of +-3.5 LSB, leave 0.077 LSB through the shared reference resistance (listed misses in `tests/test_trim.py`) |
 | R8 | the averaged-offset budget does not close, and bigger devices overload the T/H | averaging network from R_L/R_avg near 2.7; 2.24 pF hold capacitors | `slice.offset_mv` (60 fixed-seed samples, on the extracted slice); bench `th` with the array as load | met: extracted-slice sigma 1.18, 1.18 and 1.19 mV at tt, slow and fast (CI run of 3b48fce); T/H settling 1611, 1885 and 1521 ps against 1650 (row `th_settling`, pending at slow) |
 | R9 | whole-converter benches do not fit CI | cost counted in simulated cycles; committed trim codes; see D9 | the README's cost table; `tests/test_cost.py` | see D9 |
@@ -25,7 +25,7 @@ Figures come from the schematic unless the row says extracted. The run that made
 | S2 | at ff, 85 C and 1.08 V the preamp's input pair at the top of the range has almost no drain-source voltage | PMOS current sources carry about 25 of each output's 40 uA | bench `preamp` at fast with vdd 1.08 (row `preamp_low_supply`) | open: -32 mV saturation margin (preamp bench, fast, 1.08 V, before this round); pending |
 | S3 | one dummy unit at each end cannot terminate averaging with R_L/R_avg near 2.7 | units 0 and 64 take taps three LSB beyond the ends; the end links are 15 % longer | bench `array_ends` | met: worst of units 1, 2, 62 and 63 is 0.070 LSB from the centre at tt (array_ends bench on the extracted array), against 0.1 |
 | S4 | the encoder runs as RTL and draws nothing, so power and power-down current leave it out | the benches add the plan's estimate: since D2 the `adc` bench draws the encoder's charge from VDDD as a current load | `adc` (`power_encoder_estimate_mw`), `pd` (`encoder_estimate_ua`) | estimate in place; the flow's own figures replace it once the encoder goes through the flow |
-| D1 | the latch was benched at a node that does not exist (1.0 V through 5 kohm) | the latch benched on the extracted seven-unit slice with the bias block and the real clkgen (`benches/latch.sp`, `benches/latch_offset.sp`); SR latch and equalizer release resized (`docs/notes/latch-real-node.md`) | rows `latch_decision`, `latch_correct`, `latch_commit_margin`, `clock_track_window`, `clock_preamp_settle`, `latch_kickback`, `latch_cm_recovery`, `latch_offset`, `latch_power` at tt, slow and fast | repaired bench, rows open: decision 291, 577 and 185 ps against 200; commit margin -59, -38 and -103 ps; track window 1335 ps at slow; input common mode at CLK rising 44 to 51 mV against 20; latch offset sigma 6.2, 5.0 and 4.4 mV against 4; 63 latches 1524 uW at tt and 2170 at fast against 1500; kick 0.15 to 0.31 mV at the preamp input and preamp settle 2279 to 2299 ps are met (CI run of 3b48fce and the latch notes); three attempts recorded |
+| D1 | the latch was benched at a node that does not exist (1.0 V through 5 kohm) | the latch benched on the extracted seven-unit slice with the bias block and the real clkgen (`benches/latch.sp`, `benches/latch_offset.sp`); SR latch and equalizer release resized (`docs/notes/latch-real-node.md`) | rows `latch_decision`, `latch_correct`, `latch_commit_margin`, `clock_track_window`, `clock_preamp_settle`, `latch_kickback`, `latch_cm_recovery`, `latch_offset`, `latch_power` at tt, slow and fast | repaired bench, rows open: decision 291, 577 and 185 ps against 200; commit margin -59, -38 and -103 ps; track window 1335 ps at slow; input common mode at CLK rising 44 to 51 mV against 20; latch offset sigma 4.8, 5.3 and 4.4 mV against 4 (8 seeds); 63 latches 1524 uW at tt and 2170 at fast against 1500; kick 0.15 to 0.31 mV at the preamp input and preamp settle 2279 to 2299 ps are met (CI run of 3b48fce and the latch notes); three attempts recorded |
 | D2 | the sampling edge shared a nearly undecoupled VDDD with 63 latches and the encoder; benches supplied ideally | package model on every supply and ground pin (`benches/package.sp`), the encoder's charge drawn from VDDD, the sampling path on VDDA (`cir/clkgen.sp`), decoupling sized from the droop (`docs/notes/supply-package-droop.md`) | `adc` at every corner, printing `droop_vdda_mv` and `droop_vddd_mv` | repaired: droop 7.3 mV on VDDA and 16.4 mV on VDDD at tt, against 22 and 304 mV before the decoupling was sized (adc run on 3d17129's circuit and a scratch seven-cycle run); slow and fast not run on this circuit |
 | D3 | the T/H was benched with an array biased right only at tt | the bias block and the generated ladder in the T/H bench; each hold line loaded with the drawn array's extracted wiring | every `th` row at tt, slow and fast | repaired: every T/H row runs at tt, slow and fast; settling and drift miss at slow (and drift at fast), pending; HD3 -67.5, -73.3 and -62.1 dBc, Ron 8.4, 12.1 and 7.5 ohm (th bench before the extracted array) |
 | D4 | PD and TRIM enter VDDA logic from VDDD levels | level shifters to VDDA for PD and the twelve TRIM bits (`cir/levelshift.sp`) | row `pd_split_supply`: pd at VDDA 1.32 V, VDDD 1.08 V, 85 C | repaired: 14.8 uA at VDDA 1.32 V, VDDD 1.08 V, 85 C, fast (`signoff sim ... pd --corner fast --at vddd=1.08`) |
