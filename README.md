@@ -68,8 +68,8 @@ not run on this circuit. `signoff/pending` lists every row not met, with its fig
 |---|---|---|---|---|---|---|
 | function_tt, function (adc.sndr_db) | >= 31.9 dB | 37.3 | not run | not run | adc, circuit of 3d17129, mid codes | met at tt |
 | power (adc.power_mw) | <= 12 mW | 10.72 (9.72 transistors, 1.0 encoder estimate) | | | adc, circuit of 3d17129 | met |
-| offset_trimmed (trim.offset_lsb) | <= 0.5 LSB | TRIM_OFFSET_TT | not run | not run | trim, codes 39 and 21 | TRIM_STATUS |
-| fullscale_trimmed (trim.fullscale_lsb) | <= 0.5 LSB | TRIM_FS_TT | not run | not run | trim, codes 39 and 21 | TRIM_STATUS |
+| offset_trimmed (trim.offset_lsb) | <= 0.5 LSB | 0.835 (signed -0.835) | not run | not run | trim, codes 39 and 21 | pending |
+| fullscale_trimmed (trim.fullscale_lsb) | <= 0.5 LSB | 0.008 | not run | not run | trim, codes 39 and 21 | met at tt |
 | offset_untrimmed, fullscale_untrimmed | printed | 1.05, 0.16 | | | untrim, from the tester histogram | stretch |
 | preamp_offset_sigma (slice.offset_mv) | <= 1.5 mV | 1.18 | 1.18 | 1.19 | slice, extracted slice, 60 seeds, CI run | met |
 | wake_up (wake.settle_ns) | <= 100 ns | 20.8 | 20.8 | 20.8 | wake | met |
@@ -81,6 +81,7 @@ not run on this circuit. `signoff/pending` lists every row not met, with its fig
 | array_ends | <= 0.1 LSB | 0.070 | 0.026 | 0.144 | array_ends, extracted array, CI run | pending |
 | th rows | see `signoff/pending` | settle 1611 ps, drift 2.14 mV | settle 1885 ps, drift 4.98 mV | settle 1521 ps, drift 3.94 mV | th, before the extracted array | settle and drift pending |
 | latch rows | see `signoff/pending` | decision 291 ps, margin -59 ps, offset sigma 4.8 mV | 577 ps, -38 ps, 5.3 mV | 185 ps, -103 ps, 4.4 mV | latch and latch_offset, CI run | pending but for kickback, settle and correctness |
+| clock_track_delay | 300 to 600 ps | 527 | 915 | 354 | clkgen, CI run | pending |
 | bias_recovery, vbn_time_constant | <= 20 ns, <= 5 ns | 40.4 ns, 4.40 ns | | | bias, extracted array, CI run | recovery pending |
 | model, encoder and flow rows | | not built | | | | pending |
 
@@ -144,7 +145,11 @@ samples of a slow ramp at the mid codes, run of 2026-12-21, schematic with the e
 an untrimmed offset of +1.05 LSB and a full-scale error of -0.16 LSB; the procedure picks TRIM_T = 39
 and TRIM_B = 21, which the step table predicts to leave -0.01 LSB and +0.04 LSB. Its narrowest code got
 7 hits, one short of the 8 a code that the procedure asks for: the ramp gives 8 a LSB on average, and
-narrow codes get fewer. The converter benches apply those codes at every corner.
+narrow codes get fewer. The converter benches apply those codes at every corner. On this round's final
+circuit the `trim` bench at tt measured -0.835 LSB offset and -0.008 LSB full-scale error with them: the
+histogram was taken before the latch's and the T/H's last changes, and its offset and the final
+circuit's differ by about 0.8 LSB (`docs/notes/trim-offset-histogram.md`). The histogram has to be
+taken again on the final circuit.
 
 
 ## Cost
