@@ -147,6 +147,7 @@ def deck(run, corner, vvp, folder):
     text = f"""* cieflax whole converter, {run.name}
 .include {corner['header']}
 .include {corner['netlist']}
+.include {ROOT / 'cir/preamp_array.sp'}
 .include cieflax_adc.sp
 
 .include {ROOT / 'benches/package.sp'}

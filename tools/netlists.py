@@ -63,6 +63,16 @@ def preamp_array():
         length = END_LINK_LENGTH if k in (0, UNITS - 2) else LINK_LENGTH
         lines.append(f"XRAP{k} OUTP{k} OUTP{k + 1} VSSA rppd w=1u l={length}u")
         lines.append(f"XRAN{k} OUTN{k} OUTN{k + 1} VSSA rppd w=1u l={length}u")
+    lines.append("\n* wire loads, from the drawn array's extraction: the slice and the converter benches simulate the")
+    lines.append("* layout itself only where the main configuration lists it")
+    lines.append("XCWHP VHP VSSA cparasitic c=690f")
+    lines.append("XCWHN VHN VSSA cparasitic c=690f")
+    lines.append("XCWBN VBN VSSA cparasitic c=740f")
+    lines.append("XCWBP VBP VSSA cparasitic c=600f")
+    lines.append("XCWEQ EQB VSSA cparasitic c=500f")
+    for k in range(UNITS):
+        lines.append(f"XCWOP{k} OUTP{k} VSSA cparasitic c=25f")
+        lines.append(f"XCWON{k} OUTN{k} VSSA cparasitic c=25f")
     lines.append(".ends preamp_array\n")
     return "\n".join(lines)
 
@@ -70,8 +80,8 @@ def preamp_array():
 def preamp_slice7():
     """Seven units from the middle of the array with their averaging network, for the offset bench.
 
-    Both levels are drawn (layout/preamp_array.py), so their wiring comes from the extraction and these
-    netlists carry no wire loads: they are the layouts' LVS reference."""
+    Both levels are drawn (layout/preamp_array.py). The slice carries no wire loads, since it is simulated
+    extracted; the array's wire loads are its extraction's figures (layout/schematics.py strips them for LVS)."""
     units = range(7)
     ports = ["VHP", "VHN"] + [f"RP{k}" for k in units] + [f"RN{k}" for k in units]
     ports += [f"OUTP{k}" for k in units] + [f"OUTN{k}" for k in units] + ["EQB", "VBN", "VBP", "VDDP", "VSSA"]

@@ -27,7 +27,7 @@ transistor simulation through ngspice's d_cosim.
 | `th` | `cir/th.sp` | differential bootstrapped NMOS switches (112/0.13 um), 2.24 pF hold capacitors, PHI_TRK high tracks |
 | `ladder` | `cir/ladder.sp` (generated) | two rppd strings of 72 segments of about 25 ohm from VREFN, a fixed and 63 graded trim segments (about 5.6 to 8.5 ohm) for equal steps, two PMOS switches (fine and coarse) in every path to VREFP, VCMO from the middle taps through 200 kohm |
 | `preamp` | `cir/preamp.sp` | two NMOS pairs with cross-joined drains, rppd loads with PMOS sources, cross-gated clamp, neutralization |
-| `preamp_array` | `cir/preamp_array.sp` (generated), `layout/preamp_array.py` | 65 units, about 3.7 kohm averaging links, longer links at the ends; drawn, and simulated extracted |
+| `preamp_array` | `cir/preamp_array.sp` (generated), `layout/preamp_array.py` | 65 units, about 3.7 kohm averaging links, longer links at the ends; drawn, and simulated as schematic with its extraction's wire loads |
 | `preamp_slice7` | `cir/preamp_slice7.sp` (generated), `layout/preamp_array.py` | the seven-unit slice of the offset row; drawn, and simulated extracted |
 | `latch` | `cir/latch.sp` | StrongARM, skewed inverters and an SR latch |
 | `bias` | `cir/bias.sp` | Widlar core on IBIAS, 200 uA VBN and VBP drivers, power-down hold, VDDP header |
@@ -56,7 +56,10 @@ The generated netlists are written by `tools/netlists.py` (`make netlists`); edi
 ## Results
 
 The figures below come from the schematic with the drawn preamp array and slice simulated extracted,
-on 2026-12-21. No single run made all of them this round: the clean-clone CI run of commit 3b48fce
+on 2026-12-21. The configuration as committed simulates only the slice extracted: extracted, the array
+made the T/H bench run over an hour a corner and the converter 47 s a cycle, so the converter, T/H,
+bias, pd and array_ends benches now take the array's schematic with its extraction's wire loads (690 fF
+on each hold line), which no run of this round has used yet. No single run made all of them this round: the clean-clone CI run of commit 3b48fce
 (`bash .ci/run`) gave the block benches, `pd`, `slice`, `untrim` and `wake` at tt, and its converter
 runs at slow and fast stopped on a time limit of their own (`docs/notes/converter-run-timeouts.md`),
 which commit 8007465 removed. `wake` at slow and fast and `trim` at tt were then run with
@@ -154,8 +157,8 @@ taken again on the final circuit.
 
 ## Cost
 
-Every converter bench runs the whole converter as transistors, the array extracted from its layout,
-with the encoder RTL co-simulated by Icarus, through ngspice 45 with one thread, KLU and the
+Every converter bench runs the whole converter as transistors, the array with its extraction's wire
+loads, with the encoder RTL co-simulated by Icarus, through ngspice 45 with one thread, KLU and the
 trapezoidal method at reltol 1e-3, a 200 ps print step, saving only the output bits, the supplies and
 their currents. Its cost follows the number of simulated clock cycles, which `cieflax/cost.py` counts
 from the benches' own constants and the rows' corners; `tests/test_cost.py` fails above 500 cycles in
