@@ -8,7 +8,7 @@ vddd vddd_s 0 {vddd}
 * power-down current is a dc figure: the package keeps its resistance and separate returns, but not its
 * 1 nh, with which the supplies ring for tens of ns after the start and the decoupling banks' charge
 * error at reltol 1e-3 swamps the microamps being measured
-xpackage vdda_s vddd_s vdda vssa vddd vssd package wire=1p
+xpackage vdda_s vddd_s vdda vssa vddd vssd package_dc
 vrefp vrefp_s 0 0.952
 rrefp vrefp_s vrefp 10
 vrefn vrefn_s 0 0.428
