@@ -12,7 +12,9 @@ so at reltol 1e-3 each step may misplace a fraction of a picocoulomb, which over
 The clock's edges at CLK keep the supply network ringing through the input gates.
 
 Fix: the power-down current is a dc figure, so the `pd` deck keeps the package's resistance and
-separate returns but sets its inductance to 1 pH. The same scratch run then read VDDD at -0.119 and
--0.124 uA and VDDA at -2.513 and -2.516 uA over 10-15 and 15-20 ns. The converting benches keep the
+separate returns but not its inductance (`package_dc` in `benches/package.sp`). With 1 pH in place of
+the 1 nH the same scratch run read VDDD at -0.119 and -0.124 uA and VDDA at -2.513 and -2.516 uA over
+10-15 and 15-20 ns; on the schematic array that 1 pH then stopped the run at 1.5 ns with "timestep too
+small", so the deck now has no inductor at all (10.74 uA at tt, `signoff sim ... pd --corner tt`). The converting benches keep the
 full package. The deck also counts each source's delivered current once, so the VCMO hold divider's
 current, delivered by VREFP and sunk by VREFN, is no longer counted twice.
