@@ -76,8 +76,8 @@ not run on this circuit. `signoff/pending` lists every row not met, with its fig
 | offset_untrimmed, fullscale_untrimmed | printed | 1.05, 0.16 | | | untrim, from the tester histogram | stretch |
 | preamp_offset_sigma (slice.offset_mv) | <= 1.5 mV | 1.18 | 1.18 | 1.19 | slice, extracted slice, 60 seeds, CI run | met |
 | wake_up (wake.settle_ns) | <= 100 ns | 20.8 | 20.8 | 20.8 | wake | met |
-| pd_current (pd.current_ua, 85 C) | <= 20 uA | 10.7 | 9.7 | 15.2 | pd, CI run | met |
-| pd_split_supply | <= 20 uA | | | 14.8 (VDDD 1.08 V) | pd, `signoff sim` | met |
+| pd_current (pd.current_ua, 85 C) | <= 20 uA | 10.7 | 9.7 | 15.3 | pd, `signoff sim` on the committed configuration | met |
+| pd_split_supply | <= 20 uA | | | 14.9 (VDDD 1.08 V) | pd, `signoff sim` on the committed configuration | met |
 | preamp_gain, preamp_saturation | >= 3.5, >= 0 mV | 4.62, 129 | 4.73, 91 | 4.37, 174 | preamp, CI run | met |
 | preamp_low_supply | >= 0 mV | | | -31.9 (1.08 V) | preamp, CI run | pending |
 | ladder rows (step, monotonic, range, switches, path share, vcmo_hold) | see `signoff/cieflax.toml` | step 0.1102, range +3.52, 28160 um, 5.57 pF, VCMO 0.45 mV | 0.1101, +3.52, 5.07 pF, 0.68 mV | 0.1103, +3.53, 6.34 pF, 0.08 mV | ladder, CI run | met |
