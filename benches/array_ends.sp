@@ -39,7 +39,7 @@ xarray vhp vhn rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14 
 + on0 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13 on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 on32 on33 on34 on35 on36 on37 on38 on39 on40 on41 on42 on43 on44 on45 on46 on47 on48 on49 on50 on51 on52 on53 on54 on55 on56 on57 on58 on59 on60 on61 on62 on63 on64
 + vddp vbn vbp vddp 0 preamp_array
 
-* a teraohm from every node to ground settles the extracted array's operating point
+* a teraohm from every node to ground: with the array extracted, the operating point needed it
 .option rshunt=1e12
 .control
 * each unit's threshold against its own taps' difference, in lsb

@@ -33,7 +33,7 @@ vtrim trim 0 0
 xadc vinp vinn vcmo vrefp vrefn ibias clk pd rst_n trim trim trim trim trim trim trim trim trim trim trim trim
 + d0 d1 d2 d3 d4 d5 vdda vssa vddd vssd cieflax_adc
 
-* a teraohm from every node to ground settles the extracted array's operating point
+* a teraohm from every node to ground: with the array extracted, the operating point needed it
 .option klu method=gear reltol=1e-3 rshunt=1e12
 .control
 tran 100p 20n

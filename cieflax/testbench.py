@@ -187,8 +187,8 @@ iencoder vddd vssd pwl({encoder_pwl(rising, vddd)})
 
 xadc vinp vinn vcmo vrefp vrefn ibias clk pd rst_n {trim_pins} d0 d1 d2 d3 d4 d5 vdda vssa vddd vssd cieflax_adc
 
-* a teraohm from every node to ground: the extracted array's operating point has nodes that gmin
-* stepping alone does not settle
+* a teraohm from every node to ground, about 2 na in all: with the array extracted, gmin stepping
+* alone did not settle the operating point (docs/notes/converter-extracted-op.md)
 .option klu method=trap reltol={os.environ.get("CIEFLAX_RELTOL", "1e-3")} abstol=1e-9 vntol=50u rshunt=1e12
 .control
 set wr_singlescale
