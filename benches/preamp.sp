@@ -21,7 +21,35 @@ xunit vhp vhn rp rn outp outn vddp vbn vbp vddp 0 preamp
 * next stage: a latch on the outputs, held in reset
 xlatch outp outn 0 q qb vddd 0 latch
 
+* output resistance: a differential test current into the outputs, and copies of a load
+* resistor (at the output's own drop) and of an averaging resistor to take their parts out
+itest outn outp 0
+erl rlo 0 outp 0 1
+vrl rlx rlo 0
+xrl vddp rlx 0 rppd w=1u l=76u
+vra rax 0 10m
+xra rax 0 0 rppd w=1u l=13.5u
+
 .control
+* output conductance at balance less the load resistor's; either sign, so its magnitude counts
+dc itest -1u 1u 0.1u
+let vdiff = v(outp) - v(outn)
+let gout = 2 / deriv(vdiff)
+let gload = -deriv(i(vrl)) / deriv(v(outp))
+let gdev = gout - gload
+meas dc g_dev find gdev at=0
+meas dc g_load find gload at=0
+let rload_kohm = 1e-3 / g_load
+echo "rload_kohm = $&rload_kohm"
+let rout_signed_kohm = 1e-3 / g_dev
+echo "rout_signed_kohm = $&rout_signed_kohm"
+set routk = $&rout_signed_kohm
+op
+let ravg_kohm = -1e-3 * 0.01 / i(vra)
+echo "ravg_kohm = $&ravg_kohm"
+let rout_over_ravg = abs($routk) / ravg_kohm
+echo "rout_over_ravg = $&rout_over_ravg"
+
 * gain at the threshold of a middle unit
 dc vd -20m 20m 0.5m
 let out = v(outp) - v(outn)
