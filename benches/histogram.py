@@ -9,11 +9,11 @@ import numpy as np
 
 from cieflax import testbench
 
-HITS_PER_LSB = 8
-# 64/513 LSB a sample: 513 is odd, so the samples take every phase against the transitions
+HITS_PER_LSB = 10
+# 64/641 LSB a sample: 641 is odd, so the samples take every phase against the transitions
 STEPS_PER_FULL_SCALE = 64 * HITS_PER_LSB + 1
 SPAN_LSB = 34.0
-RUNS = 6
+RUNS = 8
 WARM_UP = 1
 
 

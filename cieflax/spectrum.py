@@ -57,3 +57,10 @@ def analyse(codes, signal_bin):
     with np.errstate(divide="ignore"):
         dbfs = 10 * np.log10(power / (FULL_SCALE ** 2 / 2))
     return Spectrum(sndr_db, (sndr_db - 1.76) / 6.02, sfdr_db, dbfs)
+
+
+def phase_deg(codes, signal_bin):
+    """phase (degrees, -180 .. 180) of the tone at the record's first sample, as in sin(2 pi k n / N + phase)"""
+    codes, signal_bin = _record(codes, signal_bin)
+    tone = np.fft.rfft(codes - np.mean(codes))[signal_bin]
+    return float((np.degrees(np.angle(tone)) + 90 + 180) % 360 - 180)

@@ -257,11 +257,13 @@ def sine(amplitude, signal_bin, samples):
     return f"sin(0 {amplitude:.6g} {frequency:.9g} 0 0 {-360 * frequency * FIRST_EDGE:.9g})"
 
 
-def sampled_ramp(levels, jump=0.5e-9):
+def sampled_ramp(levels, jump=1e-9):
     """Differential input that is at levels[n] (V) at the n-th sampling edge.
 
-    Between neighbouring samples it ramps; where it steps by more than twice the median step it jumps
-    just after the edge, while the T/H holds, so that the next track phase sees a settled input."""
+    Between neighbouring samples it ramps; where it steps by more than twice the median step it stays
+    at its level until a nanosecond after the edge, while the T/H holds, and then jumps within one
+    clock edge's time, so that the sample before sees none of the jump and the next track phase sees
+    a settled input."""
     levels = np.asarray(levels, dtype=float)
     if levels.ndim != 1 or levels.size < 2 or not np.all(np.isfinite(levels)):
         raise ValueError("need at least two finite levels")
@@ -271,6 +273,7 @@ def sampled_ramp(levels, jump=0.5e-9):
     points = [(0.0, levels[0])]
     for n, level in enumerate(levels):
         if n and steps[n - 1] > 2 * typical:
+            points.append((edges[n - 1] + jump - EDGE, levels[n - 1]))
             points.append((edges[n - 1] + jump, level))
         points.append((edges[n], level))
     return f"pwl({pwl(points)})"

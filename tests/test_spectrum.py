@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from cieflax.spectrum import analyse, bin_power
+from cieflax.spectrum import analyse, bin_power, phase_deg
 
 IDEAL_DB = 6.02 * 6 + 1.76
 
@@ -83,3 +83,17 @@ def test_half_amplitude_costs_6_db():
 def test_bad_record_raises(codes, signal_bin, message):
     with pytest.raises(ValueError, match=message):
         analyse(codes, signal_bin)
+
+
+@pytest.mark.parametrize("phase", [0.0, 30.0, -100.0, 179.0])
+def test_phase_of_a_known_tone(phase):
+    n = np.arange(64)
+    codes = 31.5 + 20 * np.sin(2 * np.pi * 31 * n / 64 + np.radians(phase))
+    assert phase_deg(codes, 31) == pytest.approx(phase, abs=1e-6)
+
+
+def test_phase_moves_by_one_sample_when_the_record_slips():
+    n = np.arange(65)
+    codes = np.round(31.5 + 28 * np.sin(2 * np.pi * 31 * n / 64))
+    slip = phase_deg(codes[1:], 31) - phase_deg(codes[:-1], 31)
+    assert (slip + 180) % 360 - 180 == pytest.approx(360 * 31 / 64, abs=3)

@@ -37,6 +37,37 @@ def test_ramp_passes_start_at_first_edge_and_climbs():
     assert words[5] == 0.45 and words[4] == pytest.approx(testbench.FIRST_EDGE + 90 * testbench.PERIOD)
 
 
+def pwl_values(text):
+    words = [float(word) for word in text.strip("pwl()").split()]
+    return np.array(words[0::2]), np.array(words[1::2])
+
+
+def test_sampled_ramp_is_at_each_level_on_its_edge():
+    levels = np.array([0.0, 0.01, 0.02, 0.5, 0.51, -0.3])
+    times, values = pwl_values(testbench.sampled_ramp(levels))
+    edges = testbench.FIRST_EDGE + testbench.PERIOD * np.arange(levels.size)
+    assert np.all(np.diff(times) > 0)
+    assert np.interp(edges, times, values) == pytest.approx(levels, abs=1e-12)
+    # small steps ramp: halfway between two edges the input is halfway between their levels
+    assert np.interp(edges[0] + testbench.PERIOD / 2, times, values) == pytest.approx(0.005)
+
+
+def test_sampled_ramp_jumps_only_after_the_sample_is_held():
+    levels = np.array([0.0, 0.01, 0.02, 0.5, 0.51, -0.3])
+    times, values = pwl_values(testbench.sampled_ramp(levels))
+    edges = testbench.FIRST_EDGE + testbench.PERIOD * np.arange(levels.size)
+    for before, after in ((2, 3), (4, 5)):
+        held = np.interp(edges[before] + np.array([0.1e-9, 0.9e-9]), times, values)
+        assert held == pytest.approx([levels[before]] * 2, abs=1e-12)
+        assert np.interp(edges[before] + 1e-9, times, values) == pytest.approx(levels[after])
+
+
+@pytest.mark.parametrize("levels", [[0.1], [0.0, np.nan, 0.2], [[0.0, 0.1], [0.2, 0.3]]])
+def test_sampled_ramp_rejects_bad_levels(levels):
+    with pytest.raises(ValueError):
+        testbench.sampled_ramp(np.array(levels))
+
+
 def test_power_of_known_currents():
     time = np.linspace(0, 10e-9, 101)
     record = {"time": time, "i(vdda)": -np.full(101, 1e-3), "i(vddd)": -np.full(101, 2e-3),
