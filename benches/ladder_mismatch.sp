@@ -10,6 +10,9 @@ vpd pd 0 {vddd*sleep}
 .param sleep=0
 cvcmo vcmo 0 1p
 
+* the decoders defeat the op point's first plain newton attempt, so it goes straight to gmin stepping
+.option noopiter
+
 * trim pins at the mid code 32; the sweeps below alter them
 vtt0 tt0 0 {vddd*0}
 vtt1 tt1 0 {vddd*0}

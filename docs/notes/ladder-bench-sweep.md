@@ -16,3 +16,9 @@ needed source stepping after gmin stepping failed. Still open: the cost. A corne
 tt, 7 at slow and 23 at fast of wall time beside other runs on the shared machine, against 32 s for
 the old bench's nine op points; each op point costs 190 to 310 iterations, more where source stepping
 is needed.
+
+Cost, later: every op point first spent ngspice's plain Newton attempt (up to 100 iterations) before the
+gmin stepping that solved it. With `.option noopiter` the bench goes straight to gmin stepping; at tt
+all 159 printed figures came out the same to six digits, and the run took 6.1 minutes beside the eight
+runs of `make trim`, against about 15 minutes a corner in the clean-clone CI run of 651ac0a
+(2026-12-21). The `ladder_mismatch` bench takes the same option (three seeds at tt, same figures).
