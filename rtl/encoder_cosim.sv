@@ -10,9 +10,14 @@ module encoder_cosim (
   input  wire  [31:0] lower,
   output logic [5:0]  dout
 );
+  // the bridge passes a pin between 30 and 70 % of vddd as x, and 0 to x and x to 1 are both
+  // rising edges; taken as 0 here, the clock rises once, at 70 %, as a flip-flop sees it
+  wire clk   = (control[0] === 1'b1);
+  wire rst_n = (control[1] === 1'b1);
+
   encoder core (
-    .clk   (control[0]),
-    .rst_n (control[1]),
+    .clk   (clk),
+    .rst_n (rst_n),
     .t     ({upper, lower}),
     .d     (dout)
   );

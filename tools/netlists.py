@@ -252,15 +252,11 @@ def converter():
         "XCRP VREFP VSSA cap_cmim w=70u l=70u",
         "XCRN VREFN VSSA cap_cmim w=70u l=70u",
         "XCWCK CLKL VSSD cparasitic c=150f",
-        "\n* encoder rtl through d_cosim (icarus); a latch output between 30 and 70 % of vddd is unknown,",
-        "* so a latch still undecided when the encoder samples shows up as an undecided output code",
-        "ABRIDGE [" + " ".join(f"T{k}" for k in range(UNITS - 2, 0, -1)) + "] ["
-        + " ".join(f"DT{k}" for k in range(UNITS - 2, 0, -1)) + "] TOBIT",
+        "\n* encoder rtl through d_cosim (icarus); a level between 30 and 70 % of vddd is unknown, so a",
+        "* latch still undecided when the encoder samples shows up as an undecided output code",
+        "ABRIDGE [RST_N CLKD " + " ".join(f"T{k}" for k in range(UNITS - 2, 0, -1)) + "] ["
+        + " ".join(["DRST", "DCLK"] + [f"DT{k}" for k in range(UNITS - 2, 0, -1)]) + "] TOBIT",
         ".model TOBIT adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=10p fall_delay=10p",
-        "* clock and reset switch at half vddd with no unknown band: to the rtl, 0 to x and x to 1 are",
-        "* two rising edges, which would clock the encoder twice a cycle",
-        "ACLOCKBRIDGE [RST_N CLKD] [DRST DCLK] TOCLOCK",
-        ".model TOCLOCK adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p",
         "AENCODER [" + " ".join(["DRST", "DCLK"] + [f"DT{k}" for k in range(UNITS - 2, 0, -1)]) + "] ["
         + " ".join(f"DD{b}" for b in range(5, -1, -1)) + "] ENCODER",
         '.model ENCODER d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/encoder.vvp"] delay=10p',

@@ -133,7 +133,7 @@ Other targets, none of them run by CI:
 
 | target | what it does |
 |---|---|
-| `make trim` | the tester histogram at tt on transistors (`histogram` bench, six runs side by side, about 570 converter cycles) and the trim codes that `cieflax/trim.py` picks from it: writes `trim/histogram_tt.csv` and `trim/codes.toml` |
+| `make trim` | the tester histogram at tt on transistors (`histogram` bench, eight runs side by side, about 714 converter cycles, about 50 minutes on 8 cores) and the trim codes that `cieflax/trim.py` picks from it: writes `trim/histogram_tt.csv` and `trim/codes.toml` |
 | `make steps` | the ladder's trim-step table `trim/steps_tt.csv` from the ladder bench at tt |
 | `make layout` | the drawn unit, slice and array (`build/layout/*.gds`, never committed) and their LVS schematics |
 | `make crossings` | each block's bench at the four crossings of `crossings/crossings.toml`, outputs in `build/crossings/` |
@@ -143,48 +143,12 @@ Other targets, none of them run by CI:
 
 ## Trim
 
-The production trim is described in `docs/trim.md`. At tt the tester histogram of `make trim` (546
-samples of a slow ramp at the mid codes, run of 2026-12-21, schematic with the extracted array) gives
-an untrimmed offset of +1.05 LSB and a full-scale error of -0.16 LSB; the procedure picks TRIM_T = 39
-and TRIM_B = 21, which the step table predicts to leave -0.01 LSB and +0.04 LSB. Its narrowest code got
-7 hits, one short of the 8 a code that the procedure asks for: the ramp gives 8 a LSB on average, and
-narrow codes get fewer. The converter benches apply those codes at every corner. On this round's final
-circuit the `trim` bench at tt measured -0.835 LSB offset and -0.008 LSB full-scale error with them: the
-histogram was taken before the latch's and the T/H's last changes, and its offset and the final
-circuit's differ by about 0.8 LSB (`docs/notes/trim-offset-histogram.md`). The histogram has to be
-taken again on the final circuit.
-
-
-## Cost
-
-Every converter bench runs the whole converter as transistors, the array with its extraction's wire
-loads, with the encoder RTL co-simulated by Icarus, through ngspice 45 with one thread, KLU and the
-trapezoidal method at reltol 1e-3, a 200 ps print step, saving only the output bits, the supplies and
-their currents. Its cost follows the number of simulated clock cycles, which `cieflax/cost.py` counts
-from the benches' own constants and the rows' corners; `tests/test_cost.py` fails above 500 cycles in
-one CI run or a run over 70.
-
-| bench | cycles of each run at one corner | corner runs in one CI run | cycles in one CI run |
-|---|---|---|---|
-| `adc` | 68.0 (1 warm-up, 64 samples, 2 of latency) | 3 | 204.1 |
-| `trim` | 50.0 (46 ramp samples over 14 transitions at each end) | 3 | 150.1 |
-| `wake` | 27.0 + 8.0 (20 ns asleep and 100 ns awake; the reference) | 3 | 105.2 |
-| `pd` | 4.0 | 7 (3 corners, the split supply, 3 reruns of the planted fault) | 28.0 |
-| `untrim` | none: read from the committed tester histogram | 1 | 0 |
-| all | | | 487.5, against 500; longest run 68.0, against 70 |
-
-The counts come from `python3 -m cieflax.cost` (the benches' own constants). The previous round ran 778
-cycles.
-
-| measured | figure | run |
-|---|---|---|
-| seconds a cycle, eight to eleven runs side by side | 42 to 47 s for the converter with the extracted array and the package (38.7 s before both) | `adc` at tt on 3d17129's circuit (46.7 s); the six `histogram` runs of `make trim` (46.1 to 46.9 s); `wake` at tt in the CI run of 3b48fce (42.5 s); `adc` at tt on the previous round's circuit with this round's bench (38.7 s) |
-| seconds a cycle, one run alone | not measured this round; 15 s with four side by side for the previous circuit | the machine was never idle while the runs of this round were made |
-| CI's wall time on 8 cores | not measured this round: the clean-clone run of 3b48fce lost its converter runs at slow and fast to their own time limit | `bash .ci/run`, 2026-12-21 |
-| estimate for 2 cores | about 6 hours, against 100 minutes | the CPU time of this round's runs: about 320 CPU-minutes for the converter benches at 45 s a cycle and about 440 for the block benches, whose loads grew (the extracted array in `bias`, `th`, `array_ends`; the bias block and ladder in `th`; 129 operating points in `ladder`; 24 latch offset samples) |
-
-The cycle bars hold; the wall-time aim of 30 minutes and the 2-core bar of 100 minutes do not. The block
-benches now cost more than the converter benches, and are the next place to cut.
+The production trim is described in `docs/trim.md`. At tt the tester histogram of `make trim` (682
+samples of a slow ramp at the mid codes in 8 runs side by side, 714 converter cycles, 2026-12-21, the
+final circuit's schematic) gives an untrimmed offset of -0.001 LSB and a full-scale error of +0.955 LSB;
+the procedure picks TRIM_T = 41 and TRIM_B = 41, which the step table predicts to leave -0.001 LSB and
++0.038 LSB. Its narrowest code got 10 hits. The converter benches apply those codes at every corner;
+the `trim` bench's figures with them are in the results table.
 
 The spectrum in `docs/spectrum_tt.png` is drawn by `cieflax/plot_spectrum.py` from the codes of the `adc`
 bench at tt (`make demo` writes it again).

@@ -13,10 +13,14 @@ transition one sample's step low, which is the -0.77 LSB between the trimmed off
 histogram predicted and the -0.835 LSB that the `trim` bench measured on 8007465
 (`trim-offset-histogram.md`).
 
-Fix: the clock and reset cross at half VDDD through a bridge of their own with no unknown band, and
-the thermometer bits keep the 30/70 % band that shows an undecided latch. A 14-cycle run at tt with
-steps of up to 50 LSB (signoff sim of a scratch bench, 2026-12-21) read each level two cycles later,
-as built. The `adc` bench now checks its record's phase against the input and stops when it is more
-than 45 degrees off, and prints `phase_error_deg`. `sampled_ramp` also held the sample before a large
-jump on a 0.5 ns slope that the sampling edge caught 0.1 ns in; it now holds that level until 1 ns
-after the edge and jumps within 50 ps.
+Fix: the co-simulation wrapper (`rtl/encoder_cosim.sv`) takes an unknown clock or reset as 0, so
+the clock rises once a cycle, at 70 % of VDDD, and the thermometer bits keep the 30/70 % band that
+shows an undecided latch. A first fix gave the clock and reset a bridge of their own at half VDDD with
+no unknown band: a 14-cycle run at tt with steps of up to 50 LSB (signoff sim of a scratch bench,
+2026-12-21) then read each level two cycles later, as built, and the `trim` bench met its rows at tt and
+fast, but at slow ngspice stopped with the co-simulation's "time reversal" error at the output edges
+(the Icarus side had run ahead of a rejected analog step), which no run with the single bridge has
+shown. The `adc` bench now checks its record's phase against the input and stops when it is more than
+45 degrees off, and prints `phase_error_deg`. `sampled_ramp` also held the sample before a large jump on
+a 0.5 ns slope that the sampling edge caught 0.1 ns in; it now holds that level until 1 ns after the
+edge and jumps within 50 ps.
