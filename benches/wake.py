@@ -9,8 +9,11 @@ ASLEEP = 20e-9
 # release a third of a period after a rising edge, so the bias and ladder wake at no favoured phase
 RELEASE_PHASE = 1.7e-9
 AWAKE_CYCLES = 20
-REFERENCE_CYCLES = 7
-LEVEL = 0.75 * 0.4
+# the reference's first two samples catch the input still rising from the operating point at zero
+REFERENCE_CYCLES = 8
+# about 0.64 of full scale, halfway between two transitions at every corner after trim, so that
+# neither run dithers between two codes (at 24.0 LSB tt sat on transition 56)
+LEVEL = 20.4 * 0.0125
 
 
 def main():

@@ -150,5 +150,39 @@ the procedure picks TRIM_T = 41 and TRIM_B = 41, which the step table predicts t
 +0.038 LSB. Its narrowest code got 10 hits. The converter benches apply those codes at every corner;
 the `trim` bench's figures with them are in the results table.
 
+## Cost
+
+Every converter bench runs the whole converter as transistors, the array with its extraction's wire
+loads, with the encoder RTL co-simulated by Icarus, through ngspice 45 with one thread, KLU and the
+trapezoidal method at reltol 1e-3, a 200 ps print step, saving only the output bits, the supplies and
+their currents. Its cost follows the number of simulated clock cycles, which `cieflax/cost.py` counts
+from the benches' own constants and the rows' corners; `tests/test_cost.py` fails above 500 cycles in
+one CI run or a run over 70.
+
+| bench | cycles of each run at one corner | corner runs in one CI run | cycles in one CI run |
+|---|---|---|---|
+| `adc` | 68.0 (1 warm-up, 64 samples, 2 of latency) | 3 | 204.1 |
+| `trim` | 50.0 (46 ramp samples over 14 transitions at each end) | 3 | 150.1 |
+| `wake` | 27.0 + 9.0 (20 ns asleep and 100 ns awake; the reference) | 3 | 108.2 |
+| `pd` | 4.0 | 7 (3 corners, the split supply, 3 reruns of the planted fault) | 28.0 |
+| `untrim` | none: read from the committed tester histogram | 1 | 0 |
+| all | | | 490.5, against 500; longest run 68.0, against 70 |
+
+The counts come from `python3 -m cieflax.cost` (the benches' own constants). The previous round ran 778
+cycles.
+
+| measured | figure | run |
+|---|---|---|
+| seconds a cycle, one run alone | 40.1 s | a 14-cycle run of the converter at tt alone on the machine (steps of up to 50 LSB, a scratch bench), 2026-12-21 |
+| seconds a cycle, eight and more side by side | 41.5 s (42 to 47 s with the array extracted) | `adc` and `trim` at tt in the clean-clone CI run of 651ac0a (2823 s for 68 cycles, 2075 s for 50); extracted: `adc` at tt on 3d17129's circuit and the six `histogram` runs of the previous `make trim` |
+| CPU time of one CI run | about 490 minutes: converter benches 306 (`adc` 140, `trim` 108, `wake` 58), block benches 177 (`th` 52, `ladder` 44, `latch_offset` 27, `slice` 21, `array_ends` 16, `latch` 9, `pd` 6, `bias` 2), the array's sign-off about 5 | run folders of the clean-clone CI run of 651ac0a, each run's first to last file |
+| CI's wall time on 8 cores | 69 minutes (the `cieflax` sign-off 63.5 of them) | `bash .ci/run` on a clean clone of 651ac0a, 2026-12-21 |
+| estimate for 2 cores | about 240 minutes, against 100 | the CPU time above over two cores: one run alone is no faster than one of eight, so the CPU time scales as it stands; the `ladder` bench has since halved (`docs/notes/ladder-bench-sweep.md`) |
+
+The cycle bars hold; the wall-time aim of 30 minutes and the 2-core bar of 100 minutes do not. At 40 s a
+cycle, 500 cycles alone are 333 CPU-minutes, 167 minutes on two cores, so the two bars cannot both hold
+until a cycle costs about 2.5 times less or the converter benches run fewer cycles; the block benches,
+a third of the time, come next.
+
 The spectrum in `docs/spectrum_tt.png` is drawn by `cieflax/plot_spectrum.py` from the codes of the `adc`
 bench at tt (`make demo` writes it again).

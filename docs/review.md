@@ -33,5 +33,5 @@ Figures come from the schematic unless the row says extracted. The run that made
 | D6 | device stress was checked at tt only | the stress row at every corner, with its terminal pairs listed in the bench | `th.stress_v` at tt, slow and fast | met: 1.375, 1.415 and 1.410 V against 1.5 (th bench before the extracted array); gate-bulk is left out, with its reason in the bench |
 | D7 | the trim tap trees cost 181 mm of width and 67 pF of gate capacitance; junctions were mis-modelled | two-level selection, 28 mm and 5.6 pF at tt; junctions per finger count in the generator (`docs/notes/ladder-tap-switches.md`) | bench `ladder` (switch width and gate capacitance rows at every corner) | met: 6.4 times less width and 12 times less gate capacitance (ladder bench at tt); path move 0.083 % between corners |
 | D8 | the converter's numerics were not shown converged | a tt `adc` run at reltol 1e-4, outside CI (`make converged`) | the recorded pair of runs | open: `make converged` has not been run |
-| D9 | CI did not fit a smaller machine | whole-converter cycles cut from 778 to 484 a CI run: warm-up 8 to 1 cycle, a 7-cycle wake reference, a ramp over the 14 transitions at each end, the untrimmed figure from the committed tester histogram, a 200 ps print step | the README's cost table; `tests/test_cost.py` fails above 500 cycles or a run over 70 | cycle bars met (487.5 cycles, longest run 68.0); CI wall time not measured this round and the 2-core estimate, about 6 hours, misses 100 minutes (README, Cost) |
+| D9 | CI did not fit a smaller machine | whole-converter cycles cut from 778 to 484 a CI run: warm-up 8 to 1 cycle, an 8-cycle wake reference, a ramp over the 14 transitions at each end, the untrimmed figure from the committed tester histogram, a 200 ps print step | the README's cost table; `tests/test_cost.py` fails above 500 cycles or a run over 70 | cycle bars met (487.5 cycles, longest run 68.0); CI wall time not measured this round and the 2-core estimate, about 6 hours, misses 100 minutes (README, Cost) |
 | D10 | smaller faults | each mended in place: dummy latches clocked with the rest; the ladder bench divides each string's path voltage by its own current; HD3 from a coherent 64-sample record; the README's block table; missed budgets as rows; the pd bench counts each source's delivered current once; the wake bench releases PD a third of a period after a rising edge; T<k> and CLKD carry the encoder's input load and the bridges read 30-70 % of VDDD as unknown; one review document | `cir/cieflax_adc.sp` (generated), benches `ladder`, `th`, `pd`, `wake`; this file | each mended; the encoder-load and bridge changes ran in every converter run of this round |
