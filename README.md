@@ -55,45 +55,51 @@ The generated netlists are written by `tools/netlists.py` (`make netlists`); edi
 
 ## Results
 
-The figures below come from the schematic with the drawn preamp array and slice simulated extracted,
-on 2026-12-21. The configuration as committed simulates only the slice extracted: extracted, the array
-made the T/H bench run over an hour a corner and the converter 47 s a cycle, so the converter, T/H,
-bias, pd and array_ends benches now take the array's schematic with its extraction's wire loads (690 fF
-on each hold line), which no run of this round has used yet. No single run made all of them this round: the clean-clone CI run of commit 3b48fce
-(`bash .ci/run`) gave the block benches, `pd`, `slice`, `untrim` and `wake` at tt, and its converter
-runs at slow and fast stopped on a time limit of their own (`docs/notes/converter-run-timeouts.md`),
-which commit 8007465 removed. `wake` at slow and fast and `trim` at tt were then run with
-`signoff sim` on that commit. `adc` at tt is a run on commit 3d17129's circuit (with a592c61's operating-point shunt), before
-the two-level ladder and the latch's and the T/H's changes, at the mid trim codes; `adc` at slow and fast and `trim` at slow and fast were
-not run on this circuit. `signoff/pending` lists every row not met, with its figure and reason.
+All figures below come from the schematic, with the seven-unit slice simulated extracted and the
+preamp array simulated as its schematic with its extraction's wire loads (690 fF on each hold line),
+at the trim codes 41 and 41 of the tester histogram. They are from the clean-clone CI run of ef9cfdf
+(`bash .ci/run`, 2026-12-21) unless the run column says otherwise. `signoff/pending` lists every row
+not met, with its figure and reason.
 
 | row | limit | tt | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| function_tt, function (adc.sndr_db) | >= 31.9 dB | 37.3 | not run | not run | adc, circuit of 3d17129, mid codes | met at tt |
-| power (adc.power_mw) | <= 12 mW | 10.72 (9.72 transistors, 1.0 encoder estimate) | | | adc, circuit of 3d17129 | met |
-| offset_trimmed (trim.offset_lsb) | <= 0.5 LSB | 0.835 (signed -0.835) | not run | not run | trim, codes 39 and 21 | pending |
-| fullscale_trimmed (trim.fullscale_lsb) | <= 0.5 LSB | 0.008 | not run | not run | trim, codes 39 and 21 | met at tt |
-| offset_untrimmed, fullscale_untrimmed | printed | 1.05, 0.16 | | | untrim, from the tester histogram | stretch |
-| preamp_offset_sigma (slice.offset_mv) | <= 1.5 mV | 1.18 | 1.18 | 1.19 | slice, extracted slice, 60 seeds, CI run | met |
-| wake_up (wake.settle_ns) | <= 100 ns | 20.8 | 20.8 | 20.8 | wake | met |
-| pd_current (pd.current_ua, 85 C) | <= 20 uA | 10.7 | 9.7 | 15.3 | pd, `signoff sim` on the committed configuration | met |
-| pd_split_supply | <= 20 uA | | | 14.9 (VDDD 1.08 V) | pd, `signoff sim` on the committed configuration | met |
-| preamp_gain, preamp_saturation | >= 3.5, >= 0 mV | 4.62, 129 | 4.73, 91 | 4.37, 174 | preamp, CI run | met |
-| preamp_low_supply | >= 0 mV | | | -31.9 (1.08 V) | preamp, CI run | pending |
-| ladder rows (step, monotonic, range, switches, path share, vcmo_hold) | see `signoff/cieflax.toml` | step 0.1102, range +3.52, 28160 um, 5.57 pF, VCMO 0.45 mV | 0.1101, +3.52, 5.07 pF, 0.68 mV | 0.1103, +3.53, 6.34 pF, 0.08 mV | ladder, CI run | met |
-| array_ends | <= 0.1 LSB | 0.070 | 0.026 | 0.144 | array_ends, extracted array, CI run | pending |
-| th rows | see `signoff/pending` | settle 1611 ps, drift 2.14 mV | settle 1885 ps, drift 4.98 mV | settle 1521 ps, drift 3.94 mV | th, before the extracted array | settle and drift pending |
-| latch rows | see `signoff/pending` | decision 291 ps, margin -59 ps, offset sigma 4.8 mV | 577 ps, -38 ps, 5.3 mV | 185 ps, -103 ps, 4.4 mV | latch and latch_offset, CI run | pending but for kickback, settle and correctness |
-| clock_track_delay | 300 to 600 ps | 527 | 915 | 354 | clkgen, CI run | pending |
-| bias_recovery, vbn_time_constant | <= 20 ns, <= 5 ns | 40.4 ns, 4.40 ns | | | bias, extracted array, CI run | recovery pending |
+| function_tt, function (adc.sndr_db) | >= 31.9 dB | 35.15 | 34.75 | 36.98 before the encoder clock repair (CI run of 651ac0a); not finished on ef9cfdf when this was written | adc | met at tt and slow |
+| power (adc.power_mw) | <= 12 mW | 10.86 (9.86 transistors, 1.0 encoder estimate) | | | adc | met |
+| offset_trimmed (trim.offset_lsb) | <= 0.5 LSB | 0.009 | 0.009 | 0.019 | trim | met |
+| fullscale_trimmed (trim.fullscale_lsb) | <= 0.5 LSB | 0.076 | 0.483 | 0.171 | trim | met |
+| offset_untrimmed, fullscale_untrimmed | printed | 0.001, 0.955 | | | untrim, from the tester histogram | stretch |
+| preamp_offset_sigma (slice.offset_mv) | <= 1.5 mV | 1.19 | 1.19 | 1.20 | slice, extracted slice, 60 seeds | met |
+| wake_up (wake.settle_ns) | <= 100 ns | 15.8 | 25.8 | 25.8 | wake, `signoff sim` on 95fb126 (the CI run's reference runs dithered, `docs/notes/wake-reference-level.md`) | met |
+| pd_current (pd.current_ua, 85 C) | <= 20 uA | 10.7 | 9.7 | 15.3 | pd | met |
+| pd_split_supply | <= 20 uA | | | 14.9 (VDDD 1.08 V) | pd | met |
+| preamp_gain, preamp_saturation | >= 3.5, >= 0 mV | 4.62, 129 | 4.73, 91 | 4.37, 174 | preamp | met |
+| preamp_low_supply | >= 0 mV | | | -31.9 (1.08 V) | preamp | pending |
+| preamp_rout (preamp.rout_over_ravg) | >= 10 | 5.51 | 7.20 | 4.68 | preamp | pending |
+| ladder rows (step, monotonic, range, switches, path share, vcmo_hold) | see `signoff/cieflax.toml` | step 0.1102, range +3.52, 28160 um, 5.57 pF, VCMO 0.45 mV | 0.1101, +3.52, 5.07 pF, 0.68 mV | 0.1103, +3.53, 6.34 pF, 0.08 mV | ladder | met |
+| ladder_tap_sigma (ladder_mismatch.tap32_error_mv) | <= 0.2 mV | 0.175 | 0.177 | 0.173 | ladder_mismatch, 30 seeds | met |
+| array_ends | <= 0.1 LSB | 0.070 | 0.026 | 0.144 | array_ends | pending |
+| th rows | see `signoff/pending` | settle 1696 ps, drift 3.47 mV | settle 1950 ps, drift 7.11 mV | settle 1605 ps, drift 4.26 mV | th | settle and drift pending; HD3, Ron, stress and track charge met |
+| latch rows | see `signoff/pending` | decision 291 ps, margin -59 ps, offset sigma 4.76 mV | 577 ps, -38 ps, 5.30 mV | 185 ps, -103 ps, 4.44 mV | latch and latch_offset | pending but for kickback, settle and correctness |
+| clock_track_delay | 300 to 600 ps | 527 | 915 | 354 | clkgen | pending |
+| bias_recovery, vbn_time_constant | <= 20 ns, <= 5 ns | 40.9 ns, 4.50 ns | 45.1 ns, 4.76 ns | 38.5 ns, 4.49 ns | bias | recovery pending |
 | model, encoder and flow rows | | not built | | | | pending |
 
-SNDR at tt rose from 35.8 dB to 37.3 dB between the previous round's CI run and the run on 3d17129's
-circuit, which also carried the package model, so its supplies drooped by 7.3 mV (VDDA) and 16.4 mV (VDDD).
+The `adc` bench at tt with three fixed mismatch seeds (`signoff sim signoff/cieflax.toml adc --corner tt
+--samples 3` on fb717bf, the circuit and codes above, the transistor reference for the model) gave:
+
+| seed (signoff sample) | SNDR | SFDR |
+|---|---|---|
+| 0 | 35.15 dB | 40.1 dB |
+| 1 | 35.14 dB | 42.4 dB |
+| 2 | 34.36 dB | 40.3 dB |
+
+With the input common mode 10 mV above and below VCMO (`make vcmo`'s two runs at tt on fb717bf), the
+trimmed offset stays at -0.009 LSB and the full-scale error is -0.076 and +0.064 LSB, against -0.076
+LSB at VCMO.
 
 ![spectrum at tt](docs/spectrum_tt.png)
 
-The spectrum is drawn from the codes of the `adc` run at tt on 3d17129's circuit, at the mid trim codes.
+The spectrum is drawn from the codes of the `adc` run at tt of the same CI run.
 
 ## Layout
 
