@@ -58,12 +58,13 @@ The generated netlists are written by `tools/netlists.py` (`make netlists`); edi
 All figures below come from the schematic, with the seven-unit slice simulated extracted and the
 preamp array simulated as its schematic with its extraction's wire loads (690 fF on each hold line),
 at the trim codes 41 and 41 of the tester histogram. They are from the clean-clone CI run of ef9cfdf
-(`bash .ci/run`, 2026-12-21) unless the run column says otherwise. `signoff/pending` lists every row
+(`bash .ci/run`, 2026-12-21, 77 minutes on 8 cores beside three `wake` runs) unless the run column says
+otherwise. That run's verdict was SIGNOFF FAIL on `wake_up` alone, whose bench was then repaired (`docs/notes/wake-reference-level.md`); every other failure was on the pending list. `signoff/pending` lists every row
 not met, with its figure and reason.
 
 | row | limit | tt | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| function_tt, function (adc.sndr_db) | >= 31.9 dB | 35.15 | 34.75 | 36.98 before the encoder clock repair (CI run of 651ac0a); not finished on ef9cfdf when this was written | adc | met at tt and slow |
+| function_tt, function (adc.sndr_db) | >= 31.9 dB | 35.15 | 34.75 | 36.29 | adc | met |
 | power (adc.power_mw) | <= 12 mW | 10.86 (9.86 transistors, 1.0 encoder estimate) | | | adc | met |
 | offset_trimmed (trim.offset_lsb) | <= 0.5 LSB | 0.009 | 0.009 | 0.019 | trim | met |
 | fullscale_trimmed (trim.fullscale_lsb) | <= 0.5 LSB | 0.076 | 0.483 | 0.171 | trim | met |
