@@ -13,7 +13,7 @@ AWAKE_CYCLES = 20
 REFERENCE_CYCLES = 8
 # about 0.64 of full scale, halfway between two transitions at every corner after trim, so that
 # neither run dithers between two codes (at 24.0 LSB tt sat on transition 56)
-LEVEL = 20.4 * 0.0125
+LEVEL = 20.4 * testbench.LSB
 
 
 def main():

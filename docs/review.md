@@ -18,7 +18,7 @@ Figures come from the schematic unless the row says extracted. The run that made
 | R4 | a 1 LSB-per-sample ramp cannot resolve 0.5 LSB offset and full-scale rows | vernier ramp of step 64/83 LSB (`cieflax/transitions.py`); since D9 over 14 transitions at each end | `tests/test_transitions.py` | met: on an ideal quantizer the end-region fit recovers +-0.3 LSB offset and full-scale errors within 0.05 and 0.08 LSB at every start phase; with 0.14 LSB threshold scatter its p95 errors against the whole fit are 0.085 and 0.101 LSB (the whole ramp: 0.054 and 0.081 LSB) |
 | R5 | input common mode away from the ladder's shifts full scale | VCMO from the strings' middle taps, now through 200 kohm each; converter benches take their common mode from the VCMO pin | `make vcmo`: the trim bench at tt with the input common mode at VCMO +-10 mV, outside CI | met: at VCMO +10 and -10 mV the trimmed offset stays -0.009 LSB and the full-scale error is -0.076 and +0.064 LSB, against -0.076 at VCMO (`make vcmo`'s two trim runs at tt on fb717bf) |
 | R6 | VBN cannot recover within 100 ns after power-down; the wake reference came from an unsettled run | low-impedance VBN driver; the wake bench takes its settled code from a run that never enters power-down | `wake.settle_ns`; bench `bias` (`recovery_ns`, `vbn_tau_ns`) | `wake.settle_ns` 15.8, 25.8 and 25.8 ns at tt, slow and fast (met, `signoff sim` on 95fb126); VBN time constant 4.50, 4.76 and 4.49 ns at tt, slow and fast (met; bias bench, CI run of 651ac0a at tt and `signoff sim` at slow and fast on 602f1c6); array current within 1 % after 40.9, 45.1 and 38.5 ns against 20 (row `bias_recovery`, pending) |
-| R7 | a trim that moves both ends together is coarser than the rows allow | one 6-bit code per end transition, equal steps of 0.11 LSB since D7 | bench `ladder` (step and range rows at every corner); `tests/test_trim.py` on the ladder's resistor model | met on the ladder (step 0.110 LSB, range +3.52 and -3.41 LSB at every corner, CI run of 3b48fce); on the resistor model 2390 of 2392 cases meet 0.07 and 0.13 LSB, and the two others, offsets of +-3.5 LSB, leave 0.077 LSB through the shared reference resistance (listed misses in `tests/test_trim.py`) |
+| R7 | a trim that moves both ends together is coarser than the rows allow | one 6-bit code per end transition, equal steps of 0.11 LSB since D7 | bench `ladder` (step and range rows at every corner); `tests/test_trim.py` on the ladder's resistor model | met on the ladder (step 0.110 LSB, range +3.52 and -3.41 LSB at every corner, schematic, CI runs of 651ac0a and ef9cfdf); on the resistor model 2390 of 2392 cases meet 0.07 and 0.13 LSB, and the two others, offsets of +-3.5 LSB, leave 0.077 LSB through the shared reference resistance (listed misses in `tests/test_trim.py`) |
 | R8 | the averaged-offset budget does not close, and bigger devices overload the T/H | averaging network from R_L/R_avg near 2.7; 2.24 pF hold capacitors | `slice.offset_mv` (60 fixed-seed samples, on the extracted slice); bench `th` with the array as load | met: extracted-slice sigma 1.19, 1.19 and 1.20 mV at tt, slow and fast (CI run of 651ac0a); T/H settling 1696, 1950 and 1605 ps against 1650 with 690 fF of array wiring a hold line (row `th_settling`, pending at tt and slow) |
 | R9 | whole-converter benches do not fit CI | cost counted in simulated cycles; committed trim codes; see D9 | the README's cost table; `tests/test_cost.py` | see D9 |
 | S1 | power-down turns every tap switch off, so both strings and VCMO fall to VREFN and the driver's common mode with them | PMOS switches cut the middle taps from VCMO in power-down and join an always-on divider of about 2 uA at the strings' middle ratio | bench `ladder` (`vcmo_pd_shift_abs_mv`, row `vcmo_hold`); `wake.settle_ns` | met: VCMO moves 0.45, 0.68 and 0.08 mV at tt, slow and fast (CI run of 651ac0a) |
