@@ -19,6 +19,12 @@ XN2H MIRROR IBIAS DEGENERATION VSSA sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p
 XRS DEGENERATION VSSA VSSA rppd w=1u l=640u
 * pmos unit: 1u/0.5u fingers at 0.85 ua each
 XP2 MIRROR MIRROR VDDA VDDA sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* release compensation: at wake FEED falls about 0.6 v and pulls MIRROR down through the relay
+* mirror's gate-drain charge, which the 0.85 ua core takes some 40 ns to restore; this pmos, its
+* source and drain on ACTIVE (rising 1.2 v at the same moment), returns about that charge; as a mos
+* it follows the relay's charge over corners more nearly than a mim capacitor did
+* (docs/notes/bias-vbp-release.md); no dc current
+XPC ACTIVE MIRROR ACTIVE VDDA sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * hold diode, always on, 0.85 ua: holds VBN in power-down
 * 0.4u/2u stays within about 20 mv of the 8u/1u tail density at every corner

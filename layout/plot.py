@@ -1,6 +1,6 @@
 """Renders a drawn cell to PNG with the kit's layer colours.
 
-klayout -zz -r layout/plot.py -rd gds=build/layout/preamp_slice7.gds -rd png=docs/preamp_slice7.png
+klayout -zz -r layout/plot.py -rd gds=build/layout/preamp_slice7.gds -rd png=docs/preamp_slice7_layout.png
 """
 
 import os

@@ -18,3 +18,19 @@ the last decision by 20 mV or more at slow, because DN and DP, charged only thro
 subthreshold, do not settle within the reset. With the chosen sizes the remembered part is
 +-0.27 mV at tt, +-1.2 mV at slow and +-0.12 mV at fast. Referred through the preamp's gain of at
 least 3.5, 6.6 mV is 1.9 mV at the input against 1.2 mV budgeted.
+
+Attempts on the offset after the latch moved onto the extracted slice (8 fixed seeds, `benches/latch_offset.sp`,
+and the latch bench for the other latch rows; `signoff sim` on copies of 063a911's circuit, whose figures were
+4.76, 5.30 and 4.44 mV at tt, slow and fast):
+
+| attempt | change | offset sigma | latch bench |
+|---|---|---|---|
+| 1 | input pair 24/0.2 um in place of 12/0.2 um | 3.48 mV at tt | tt: decision 279.8 ps, commit margin -20.7 ps, common mode at CLK rising 76.8 mV, 63 latches 2152 uW |
+| 2 | both cross pairs twice as wide (NMOS 4.8/0.3 um, PMOS 2.4/0.13 um) | 3.42 mV at tt | tt: decision 275.1 ps, commit margin -23.9 ps, common mode 46.4 mV, 63 latches 1835 uW, kick 0.63 mV |
+| 3 | attempt 2 with the preamp's doubled clamp followers | 3.60 mV at tt, 5.15 mV at fast; at slow one sample found no operating point (with a 1 Tohm shunt on every node it did) | fast: decision 189.7 ps (met), commit margin -94.8 ps, 2654 uW; slow: the bench stopped, its secant's hold did not land within 1 mV +-10 % |
+
+Attempt 1 costs 41 % more latch power and a worse common-mode recovery. Attempts 2 and 3 meet the
+offset at tt only, lose it at fast against the landed latch (5.15 against 4.44 mV, 8 samples each), and
+at slow the wider cross pair keeps a memory of the last decision through DN and DP, as the 4.8 um2 pair
+did before, so the latch bench can no longer set its 1 mV input there. None was adopted; the row stays
+pending with 4.76, 5.30 and 4.44 mV.
