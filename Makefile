@@ -49,10 +49,11 @@ trim: deps all
 	$(PYTHON) -m cieflax.trim trim/histogram_tt.csv trim/steps_tt.csv --write trim/codes.toml \
 	  --run "make trim: signoff sim signoff/cieflax.toml histogram --corner tt, $$(date +%F)"
 
-# outside CI: the adc bench at tt with reltol 1e-4 against CI's 1e-3, for the numerics of the converter
+# outside CI: the adc bench at tt with reltol 1e-4 against CI's 1e-3, for the numerics of the converter;
+# its configuration triples the time-outs (the run takes longer than CI's 90 minutes)
 converged: deps all
 	mkdir -p build
-	CIEFLAX_RELTOL=1e-4 $(SIGNOFF) sim signoff/cieflax.toml adc --corner tt | tee build/converged.txt
+	CIEFLAX_RELTOL=1e-4 $(SIGNOFF) sim converged/converged.toml adc --corner tt | tee build/converged.txt
 
 # outside CI: each block's bench at the crossings of crossings/crossings.toml, one bench a job
 # (make -j4 crossings); the printed figures land in build/crossings/

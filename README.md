@@ -57,10 +57,11 @@ The generated netlists are written by `tools/netlists.py` (`make netlists`); edi
 
 All figures below come from the schematic, with the seven-unit slice simulated extracted and the
 preamp array simulated as its schematic with its extraction's wire loads (690 fF on each hold line),
-at the trim codes 41 and 41 of the tester histogram. They are from the clean-clone CI run of ef9cfdf
-(`bash .ci/run`, 2026-12-21, 77 minutes on 8 cores beside three `wake` runs) unless the run column says
-otherwise. That run's verdict was SIGNOFF FAIL on `wake_up` alone, whose bench was then repaired (`docs/notes/wake-reference-level.md`); every other failure was on the pending list. `signoff/pending` lists every row
-not met, with its figure and reason.
+at the trim codes 41 and 41 of the tester histogram. They are from the clean-clone CI run of c598b00
+(`bash .ci/run`, 2026-12-21, 83 minutes on 8 cores beside the `make converged` run), whose verdicts
+were SIGNOFF OPEN for `cieflax` (every failure on the pending list) and SIGNOFF PASS for
+`preamp_array`, with 263 tests passed and 2 listed misses. `signoff/pending` lists every row not met,
+with its figure and reason.
 
 | row | limit | tt | slow | fast | run | status |
 |---|---|---|---|---|---|---|
@@ -69,9 +70,9 @@ not met, with its figure and reason.
 | offset_trimmed (trim.offset_lsb) | <= 0.5 LSB | 0.009 | 0.009 | 0.019 | trim | met |
 | fullscale_trimmed (trim.fullscale_lsb) | <= 0.5 LSB | 0.076 | 0.483 | 0.171 | trim | met |
 | offset_untrimmed, fullscale_untrimmed | printed | 0.001, 0.955 | | | untrim, from the tester histogram | stretch |
-| preamp_offset_sigma (slice.offset_mv) | <= 1.5 mV | 1.19 | 1.19 | 1.20 | slice, extracted slice, 60 seeds | met |
-| wake_up (wake.settle_ns) | <= 100 ns | 15.8 | 25.8 | 25.8 | wake, `signoff sim` on 95fb126 (the CI run's reference runs dithered, `docs/notes/wake-reference-level.md`) | met |
-| pd_current (pd.current_ua, 85 C) | <= 20 uA | 10.7 | 9.7 | 15.3 | pd | met |
+| preamp_offset_sigma (slice.offset_mv) | <= 1.5 mV | 1.15 | 1.15 | 1.16 | slice, extracted slice, 60 seeds | met |
+| wake_up (wake.settle_ns) | <= 100 ns | 25.8 | 25.8 | 20.8 | wake | met |
+| pd_current (pd.current_ua, 85 C) | <= 20 uA | 10.8 | 9.7 | 15.3 | pd | met |
 | pd_split_supply | <= 20 uA | | | 14.9 (VDDD 1.08 V) | pd | met |
 | preamp_gain, preamp_saturation | >= 3.5, >= 0 mV | 4.62, 129 | 4.73, 91 | 4.37, 174 | preamp | met |
 | preamp_low_supply | >= 0 mV | | | -31.9 (1.08 V) | preamp | pending |
@@ -80,9 +81,9 @@ not met, with its figure and reason.
 | ladder_tap_sigma (ladder_mismatch.tap32_error_mv) | <= 0.2 mV | 0.175 | 0.177 | 0.173 | ladder_mismatch, 30 seeds | met |
 | array_ends | <= 0.1 LSB | 0.070 | 0.026 | 0.144 | array_ends | pending |
 | th rows | see `signoff/pending` | settle 1696 ps, drift 3.47 mV | settle 1950 ps, drift 7.11 mV | settle 1605 ps, drift 4.26 mV | th | settle and drift pending; HD3, Ron, stress and track charge met |
-| latch rows | see `signoff/pending` | decision 291 ps, margin -59 ps, offset sigma 4.76 mV | 577 ps, -38 ps, 5.30 mV | 185 ps, -103 ps, 4.44 mV | latch and latch_offset | pending but for kickback, settle and correctness |
+| latch rows | see `signoff/pending` | decision 291 ps, margin -59 ps, offset sigma 5.50 mV | 576 ps, -38 ps, 4.22 mV | 185 ps, -103 ps, 7.62 mV | latch and latch_offset (8 seeds) | pending but for kickback, settle and correctness |
 | clock_track_delay | 300 to 600 ps | 527 | 915 | 354 | clkgen | pending |
-| bias_recovery, vbn_time_constant | <= 20 ns, <= 5 ns | 40.9 ns, 4.50 ns | 45.1 ns, 4.76 ns | 38.5 ns, 4.49 ns | bias | recovery pending |
+| bias_recovery, vbn_time_constant | <= 20 ns, <= 5 ns | 14.1 ns, 4.51 ns | 31.7 ns, 4.76 ns | 19.6 ns, 4.49 ns | bias | recovery pending at slow |
 | model, encoder and flow rows | | not built | | | | pending |
 
 The `adc` bench at tt with three fixed mismatch seeds (`signoff sim signoff/cieflax.toml adc --corner tt
@@ -183,8 +184,14 @@ cycles.
 | seconds a cycle, one run alone | 40.1 s | a 14-cycle run of the converter at tt alone on the machine (steps of up to 50 LSB, a scratch bench), 2026-12-21 |
 | seconds a cycle, eight and more side by side | 41.5 s (42 to 47 s with the array extracted) | `adc` and `trim` at tt in the clean-clone CI run of 651ac0a (2823 s for 68 cycles, 2075 s for 50); extracted: `adc` at tt on 3d17129's circuit and the six `histogram` runs of the previous `make trim` |
 | CPU time of one CI run | about 490 minutes: converter benches 306 (`adc` 140, `trim` 108, `wake` 58), block benches 177 (`th` 52, `ladder` 44, `latch_offset` 27, `slice` 21, `array_ends` 16, `latch` 9, `pd` 6, `bias` 2), the array's sign-off about 5 | run folders of the clean-clone CI run of 651ac0a, each run's first to last file |
-| CI's wall time on 8 cores | 69 minutes (the `cieflax` sign-off 63.5 of them); 77 minutes for ef9cfdf with three `wake` runs beside it | `bash .ci/run` on clean clones of 651ac0a and ef9cfdf, 2026-12-21; the final commit's wake repair has not had a whole CI run |
+| CI's wall time on 8 cores | 69 minutes (the `cieflax` sign-off 63.5 of them); 77 minutes for ef9cfdf with three `wake` runs beside it; 83 minutes for c598b00 (the `cieflax` sign-off 78 of them) beside the `make converged` run and three latch runs, 44 to 59 s a converter cycle with up to twelve runs side by side | `bash .ci/run` on clean clones of 651ac0a, ef9cfdf and c598b00, 2026-12-21 |
 | estimate for 2 cores | about 240 minutes, against 100 | the CPU time above over two cores: one run alone is no faster than one of eight, so the CPU time scales as it stands; the `ladder` bench has since halved (`docs/notes/ladder-bench-sweep.md`) |
+
+Where a cycle's 40 s go (`docs/notes/converter-step-control.md`): nearly all of it evaluates the
+2741 PSP MOSFETs and 558 rppd resistors at each Newton iteration, about 2000 time points a 7-cycle cut
+at trtol 1, which ngspice sets whenever an XSPICE device (the encoder's co-simulation) is in the deck.
+Keeping trtol at 7 halved the time points, but the Icarus co-simulation then logged "time reversal"
+errors whenever a step was rejected, so the benches keep trtol 1.
 
 The cycle bars hold; the wall-time aim of 30 minutes and the 2-core bar of 100 minutes do not. At 40 s a
 cycle, 500 cycles alone are 333 CPU-minutes, 167 minutes on two cores, so the two bars cannot both hold

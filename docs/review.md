@@ -17,15 +17,15 @@ Figures come from the schematic unless the row says extracted. The run that made
 | R3 | NMOS trim switches at the VREFN ends are near threshold at slow | PMOS selection at the VREFP ends only, in an n-well on VREFP; since D7 two switches in every path | bench `ladder` (`path_share_*_pct` against the tt value at every corner) | met: the selected path's share of a string moves at most 0.083 % between corners (ladder bench at tt, slow and fast), against 0.25 % |
 | R4 | a 1 LSB-per-sample ramp cannot resolve 0.5 LSB offset and full-scale rows | vernier ramp of step 64/83 LSB (`cieflax/transitions.py`); since D9 over 14 transitions at each end | `tests/test_transitions.py` | met: on an ideal quantizer the end-region fit recovers +-0.3 LSB offset and full-scale errors within 0.05 and 0.08 LSB at every start phase; with 0.14 LSB threshold scatter its p95 errors against the whole fit are 0.085 and 0.101 LSB (the whole ramp: 0.054 and 0.081 LSB) |
 | R5 | input common mode away from the ladder's shifts full scale | VCMO from the strings' middle taps, now through 200 kohm each; converter benches take their common mode from the VCMO pin | `make vcmo`: the trim bench at tt with the input common mode at VCMO +-10 mV, outside CI | met: at VCMO +10 and -10 mV the trimmed offset stays -0.009 LSB and the full-scale error is -0.076 and +0.064 LSB, against -0.076 at VCMO (`make vcmo`'s two trim runs at tt on fb717bf) |
-| R6 | VBN cannot recover within 100 ns after power-down; the wake reference came from an unsettled run | low-impedance VBN driver; the wake bench takes its settled code from a run that never enters power-down | `wake.settle_ns`; bench `bias` (`recovery_ns`, `vbn_tau_ns`) | `wake.settle_ns` 15.8, 25.8 and 25.8 ns at tt, slow and fast (met, `signoff sim` on 95fb126); VBN time constant 4.50, 4.76 and 4.49 ns at tt, slow and fast (met; bias bench, CI run of 651ac0a at tt and `signoff sim` at slow and fast on 602f1c6); array current within 1 % after 14.1, 31.7 and 19.6 ns against 20 with the release compensation of `docs/notes/bias-vbp-release.md` (bias bench at tt, slow and fast; 40.9, 45.1 and 38.5 ns before it): row `bias_recovery` met at tt and fast, pending at slow |
+| R6 | VBN cannot recover within 100 ns after power-down; the wake reference came from an unsettled run | low-impedance VBN driver; the wake bench takes its settled code from a run that never enters power-down | `wake.settle_ns`; bench `bias` (`recovery_ns`, `vbn_tau_ns`) | `wake.settle_ns` 25.8, 25.8 and 20.8 ns at tt, slow and fast (met, clean-clone CI run of c598b00); VBN time constant 4.50, 4.76 and 4.49 ns at tt, slow and fast (met; bias bench, CI run of 651ac0a at tt and `signoff sim` at slow and fast on 602f1c6); array current within 1 % after 14.1, 31.7 and 19.6 ns against 20 with the release compensation of `docs/notes/bias-vbp-release.md` (bias bench at tt, slow and fast; 40.9, 45.1 and 38.5 ns before it): row `bias_recovery` met at tt and fast, pending at slow |
 | R7 | a trim that moves both ends together is coarser than the rows allow | one 6-bit code per end transition, equal steps of 0.11 LSB since D7 | bench `ladder` (step and range rows at every corner); `tests/test_trim.py` on the ladder's resistor model | met on the ladder (step 0.110 LSB, range +3.52 and -3.41 LSB at every corner, schematic, CI runs of 651ac0a and ef9cfdf); on the resistor model 2390 of 2392 cases meet 0.07 and 0.13 LSB, and the two others, offsets of +-3.5 LSB, leave 0.077 LSB through the shared reference resistance (listed misses in `tests/test_trim.py`) |
-| R8 | the averaged-offset budget does not close, and bigger devices overload the T/H | averaging network from R_L/R_avg near 2.7; 2.24 pF hold capacitors | `slice.offset_mv` (60 fixed-seed samples, on the extracted slice); bench `th` with the array as load | met: extracted-slice sigma 1.19, 1.19 and 1.20 mV at tt, slow and fast (CI run of 651ac0a); T/H settling 1696, 1950 and 1605 ps against 1650 with 690 fF of array wiring a hold line (row `th_settling`, pending at tt and slow) |
+| R8 | the averaged-offset budget does not close, and bigger devices overload the T/H | averaging network from R_L/R_avg near 2.7; 2.24 pF hold capacitors | `slice.offset_mv` (60 fixed-seed samples, on the extracted slice); bench `th` with the array as load | met: extracted-slice sigma 1.15, 1.15 and 1.16 mV at tt, slow and fast (clean-clone CI run of c598b00; 1.19, 1.19 and 1.20 in that of 651ac0a, with other draws); T/H settling 1696, 1950 and 1605 ps against 1650 with 690 fF of array wiring a hold line (row `th_settling`, pending at tt and slow) |
 | R9 | whole-converter benches do not fit CI | cost counted in simulated cycles; committed trim codes; see D9 | the README's cost table; `tests/test_cost.py` | see D9 |
 | S1 | power-down turns every tap switch off, so both strings and VCMO fall to VREFN and the driver's common mode with them | PMOS switches cut the middle taps from VCMO in power-down and join an always-on divider of about 2 uA at the strings' middle ratio | bench `ladder` (`vcmo_pd_shift_abs_mv`, row `vcmo_hold`); `wake.settle_ns` | met: VCMO moves 0.45, 0.68 and 0.08 mV at tt, slow and fast (CI run of 651ac0a) |
 | S2 | at ff, 85 C and 1.08 V the preamp's input pair at the top of the range has almost no drain-source voltage | PMOS current sources carry about 25 of each output's 40 uA | bench `preamp` at fast with vdd 1.08 (row `preamp_low_supply`) | open: -31.9 mV saturation margin (preamp bench, fast, 1.08 V, CI run of 651ac0a); pending. Seven attempts (`docs/notes/preamp-low-supply.md`): two clamp followers a node gave +13.6 mV with DRC and LVS clean, but stopped the latch bench at slow, and were withdrawn |
 | S3 | one dummy unit at each end cannot terminate averaging with R_L/R_avg near 2.7 | units 0 and 64 take taps three LSB beyond the ends; the end links are 15 % longer | bench `array_ends` | met at tt and slow, open at fast: worst of units 1, 2, 62 and 63 is 0.070, 0.026 and 0.144 LSB from the centre at tt, slow and fast against 0.1 (array_ends bench on the schematic array with its wire loads, CI run of 651ac0a); pending |
 | S4 | the encoder runs as RTL and draws nothing, so power and power-down current leave it out | the benches add the plan's estimate: since D2 the `adc` bench draws the encoder's charge from VDDD as a current load | `adc` (`power_encoder_estimate_mw`), `pd` (`encoder_estimate_ua`) | estimate in place; the flow's own figures replace it once the encoder goes through the flow |
-| D1 | the latch was benched at a node that does not exist (1.0 V through 5 kohm) | the latch benched on the extracted seven-unit slice with the bias block and the real clkgen (`benches/latch.sp`, `benches/latch_offset.sp`); SR latch and equalizer release resized (`docs/notes/latch-real-node.md`) | rows `latch_decision`, `latch_correct`, `latch_commit_margin`, `clock_track_window`, `clock_preamp_settle`, `latch_kickback`, `latch_cm_recovery`, `latch_offset`, `latch_power` at tt, slow and fast | repaired bench, rows open: decision 291, 577 and 185 ps against 200; commit margin -59, -38 and -103 ps; track window 1335 ps at slow; input common mode at CLK rising 44 to 51 mV against 20; latch offset sigma 4.76, 5.30 and 4.44 mV against 4 (8 seeds); 63 latches 1524 uW at tt and 2170 at fast against 1500; kick 0.15 to 0.31 mV at the preamp input and preamp settle 2279 to 2299 ps are met (CI run of 651ac0a); three attempts recorded for the timing rows (`docs/notes/latch-real-node.md`) and three for the offset, which met it at tt only (`docs/notes/latch-offset.md`) |
+| D1 | the latch was benched at a node that does not exist (1.0 V through 5 kohm) | the latch benched on the extracted seven-unit slice with the bias block and the real clkgen (`benches/latch.sp`, `benches/latch_offset.sp`); SR latch and equalizer release resized (`docs/notes/latch-real-node.md`) | rows `latch_decision`, `latch_correct`, `latch_commit_margin`, `clock_track_window`, `clock_preamp_settle`, `latch_kickback`, `latch_cm_recovery`, `latch_offset`, `latch_power` at tt, slow and fast | repaired bench, rows open: decision 291, 577 and 185 ps against 200; commit margin -59, -38 and -103 ps; track window 1335 ps at slow; input common mode at CLK rising 44 to 51 mV against 20; latch offset sigma 4.76, 5.30 and 4.44 mV against 4 (8 seeds; 5.50, 4.22 and 7.62 mV in the clean-clone CI run of c598b00, whose draws differ); 63 latches 1524 uW at tt and 2170 at fast against 1500; kick 0.15 to 0.31 mV at the preamp input and preamp settle 2279 to 2299 ps are met (CI run of 651ac0a); three attempts recorded for the timing rows (`docs/notes/latch-real-node.md`) and three for the offset, which met it at tt only (`docs/notes/latch-offset.md`) |
 | D2 | the sampling edge shared a nearly undecoupled VDDD with 63 latches and the encoder; benches supplied ideally | package model on every supply and ground pin (`benches/package.sp`), the encoder's charge drawn from VDDD, the sampling path on VDDA (`cir/clkgen.sp`), decoupling sized from the droop (`docs/notes/supply-package-droop.md`) | `adc` at every corner, printing `droop_vdda_mv` and `droop_vddd_mv` | repaired: droop 12.7 mV on VDDA and 15.4 mV on VDDD at tt, against 22 and 304 mV before the decoupling was sized (adc, CI run of ef9cfdf) |
 | D3 | the T/H was benched with an array biased right only at tt | the bias block and the generated ladder in the T/H bench; each hold line loaded with the drawn array's extracted wiring | every `th` row at tt, slow and fast | repaired: every T/H row runs at tt, slow and fast; settling misses at tt and slow and drift at every corner, pending; HD3 -66.6, -75.4 and -61.8 dBc, Ron 8.4, 12.1 and 7.5 ohm (th bench, CI run of 651ac0a) |
 | D4 | PD and TRIM enter VDDA logic from VDDD levels | level shifters to VDDA for PD and the twelve TRIM bits (`cir/levelshift.sp`) | row `pd_split_supply`: pd at VDDA 1.32 V, VDDD 1.08 V, 85 C | repaired: 14.8 uA at VDDA 1.32 V, VDDD 1.08 V, 85 C, fast (`signoff sim ... pd --corner fast --at vddd=1.08`) |
@@ -33,7 +33,7 @@ Figures come from the schematic unless the row says extracted. The run that made
 | D6 | device stress was checked at tt only | the stress row at every corner, with its terminal pairs listed in the bench | `th.stress_v` at tt, slow and fast | met: 1.375, 1.414 and 1.410 V against 1.5 (th bench, CI run of 651ac0a); gate-bulk is left out, with its reason in the bench |
 | D7 | the trim tap trees cost 181 mm of width and 67 pF of gate capacitance; junctions were mis-modelled | two-level selection, 28 mm and 5.6 pF at tt; junctions per finger count in the generator (`docs/notes/ladder-tap-switches.md`) | bench `ladder` (switch width and gate capacitance rows at every corner) | met: 6.4 times less width and 12 times less gate capacitance (ladder bench at tt); path move 0.083 % between corners |
 | D8 | the converter's numerics were not shown converged | a tt `adc` run at reltol 1e-4, outside CI (`make converged`) | the recorded pair of runs | open: `make converged` has not been run |
-| D9 | CI did not fit a smaller machine | whole-converter cycles cut from 778 to 484 a CI run: warm-up 8 to 1 cycle, an 8-cycle wake reference, a ramp over the 14 transitions at each end, the untrimmed figure from the committed tester histogram, a 200 ps print step | the README's cost table; `tests/test_cost.py` fails above 500 cycles or a run over 70 | cycle bars met (487.5 cycles, longest run 68.0); CI took 69 minutes on 8 cores and the 2-core estimate, about 240 minutes, misses 100 (README, Cost; clean-clone run of 651ac0a) |
+| D9 | CI did not fit a smaller machine | whole-converter cycles cut from 778 to 484 a CI run: warm-up 8 to 1 cycle, an 8-cycle wake reference, a ramp over the 14 transitions at each end, the untrimmed figure from the committed tester histogram, a 200 ps print step | the README's cost table; `tests/test_cost.py` fails above 500 cycles or a run over 70 | cycle bars met (487.5 cycles, longest run 68.0); CI took 69 minutes on 8 cores and the 2-core estimate, about 240 minutes, misses 100 (README, Cost; clean-clone run of 651ac0a); a looser step control (trtol 7) halves a cycle's time points but breaks the encoder's co-simulation (`docs/notes/converter-step-control.md`) |
 | D10 | smaller faults | each mended in place: dummy latches clocked with the rest; the ladder bench divides each string's path voltage by its own current; HD3 from a coherent 64-sample record; the README's block table; missed budgets as rows; the pd bench counts each source's delivered current once; the wake bench releases PD a third of a period after a rising edge; T<k> and CLKD carry the encoder's input load and the bridges read 30-70 % of VDDD as unknown; one review document | `cir/cieflax_adc.sp` (generated), benches `ladder`, `th`, `pd`, `wake`; this file | each mended; the bridge's 30/70 % band had also caught the encoder clock and clocked the encoder twice a cycle, which read every converter record one sample early until the co-simulation wrapper took an unknown clock as 0 (`docs/notes/encoder-double-clock.md`); the `adc` bench now checks its record's phase |
 
 ## Crossings
