@@ -95,6 +95,9 @@ The `adc` bench at tt with three fixed mismatch seeds (`signoff sim signoff/cief
 | 1 | 35.14 dB | 42.4 dB |
 | 2 | 34.36 dB | 40.3 dB |
 
+At reltol 1e-4 in place of 1e-3 (`make converged` on c598b00's circuit, outside CI, 80.4 s a cycle)
+the `adc` bench at tt gives the same 64 codes, SNDR 35.146 dB, power 10.858 mW against 10.859 mW.
+
 With the input common mode 10 mV above and below VCMO (`make vcmo`'s two runs at tt on fb717bf), the
 trimmed offset stays at -0.009 LSB and the full-scale error is -0.076 and +0.064 LSB, against -0.076
 LSB at VCMO.
@@ -144,10 +147,10 @@ Other targets, none of them run by CI:
 | `make trim` | the tester histogram at tt on transistors (`histogram` bench, eight runs side by side, about 714 converter cycles, about 50 minutes on 8 cores) and the trim codes that `cieflax/trim.py` picks from it: writes `trim/histogram_tt.csv` and `trim/codes.toml` |
 | `make steps` | the ladder's trim-step table `trim/steps_tt.csv` from the ladder bench at tt |
 | `make layout` | the drawn unit, slice and array (`build/layout/*.gds`, never committed) and their LVS schematics |
-| `make crossings` | each block's bench at the four crossings of `crossings/crossings.toml`, outputs in `build/crossings/` |
+| `make crossings` | each block's bench at the four crossings of `crossings/crossings.toml`, outputs in `build/crossings/`; `tools/crossings_table.py` writes the table that `docs/review.md` (Crossings) holds |
 | `make vcmo` | the trim bench at tt with the input common mode 10 mV above and below VCMO |
 | `make seeds` | the `adc` bench at tt with three fixed mismatch seeds |
-| `make converged` | the `adc` bench at tt at reltol 1e-4 |
+| `make converged` | the `adc` bench at tt at reltol 1e-4 (`converged/converged.toml`: the main configuration with its time-outs tripled) |
 
 ## Trim
 

@@ -32,7 +32,7 @@ Figures come from the schematic unless the row says extracted. The run that made
 | D5 | the T/H shorted its input to VSSA at the start of each track | the grounding switch's driver resized so that it turns off within about 30 ps of the bottom switch turning on (`docs/notes/th-track-start-charge.md`) | row `th_track_charge` at every corner | repaired in part: the input-to-VSSA path carries 10 fC at tt (31 fC before); the charge drawn at track start is 210, 165 and 225 fC, against a bound of 448 fC (the hold capacitor's own charge at an input extreme, set after the first fast figure was seen), most of it the sampling pedestal's recovery (th bench, CI run of 651ac0a) |
 | D6 | device stress was checked at tt only | the stress row at every corner, with its terminal pairs listed in the bench | `th.stress_v` at tt, slow and fast | met: 1.375, 1.414 and 1.410 V against 1.5 (th bench, CI run of 651ac0a); gate-bulk is left out, with its reason in the bench |
 | D7 | the trim tap trees cost 181 mm of width and 67 pF of gate capacitance; junctions were mis-modelled | two-level selection, 28 mm and 5.6 pF at tt; junctions per finger count in the generator (`docs/notes/ladder-tap-switches.md`) | bench `ladder` (switch width and gate capacitance rows at every corner) | met: 6.4 times less width and 12 times less gate capacitance (ladder bench at tt); path move 0.083 % between corners |
-| D8 | the converter's numerics were not shown converged | a tt `adc` run at reltol 1e-4, outside CI (`make converged`) | the recorded pair of runs | open: `make converged` has not been run |
+| D8 | the converter's numerics were not shown converged | a tt `adc` run at reltol 1e-4, outside CI (`make converged`); every converter run already steps at trtol 1, which ngspice sets for any deck with an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in each `adc`, `trim` and `wake` log) | the recorded pair of runs | closed: at reltol 1e-4 the `adc` bench at tt gives the same 64 codes as at 1e-3, SNDR 35.146 dB both, power 10.858 against 10.859 mW, VDDD droop 15.57 against 15.48 mV (`make converged` on c598b00's circuit, 80.4 s a cycle, against the clean-clone CI run of c598b00); the change is 0.000 dB against 0.3, so the options stay |
 | D9 | CI did not fit a smaller machine | whole-converter cycles cut from 778 to 484 a CI run: warm-up 8 to 1 cycle, an 8-cycle wake reference, a ramp over the 14 transitions at each end, the untrimmed figure from the committed tester histogram, a 200 ps print step | the README's cost table; `tests/test_cost.py` fails above 500 cycles or a run over 70 | cycle bars met (487.5 cycles, longest run 68.0); CI took 69 minutes on 8 cores and the 2-core estimate, about 240 minutes, misses 100 (README, Cost; clean-clone run of 651ac0a); a looser step control (trtol 7) halves a cycle's time points but breaks the encoder's co-simulation (`docs/notes/converter-step-control.md`) |
 | D10 | smaller faults | each mended in place: dummy latches clocked with the rest; the ladder bench divides each string's path voltage by its own current; HD3 from a coherent 64-sample record; the README's block table; missed budgets as rows; the pd bench counts each source's delivered current once; the wake bench releases PD a third of a period after a rising edge; T<k> and CLKD carry the encoder's input load and the bridges read 30-70 % of VDDD as unknown; one review document | `cir/cieflax_adc.sp` (generated), benches `ladder`, `th`, `pd`, `wake`; this file | each mended; the bridge's 30/70 % band had also caught the encoder clock and clocked the encoder twice a cycle, which read every converter record one sample early until the co-simulation wrapper took an unknown clock as 0 (`docs/notes/encoder-double-clock.md`); the `adc` bench now checks its record's phase |
 
