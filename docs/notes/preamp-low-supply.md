@@ -6,8 +6,9 @@ same bench at the crossing fast_hot_low (ff, 85 C, 1.08 V, passives bcs) gave th
 
 Cause: fully steered, both tails' 80 uA flow into the low output node, and the follower clamp of
 `docs/notes/preamp-saturation.md` (one 8/0.5 um NMOS from VDDP, gated by the high node) holds that node
-only one follower gate-source voltage below the high node. At ff and 85 C with VDDP near 1 V the
-follower needs more gate-source voltage for its share of the 80 uA than the input device leaves.
+only one follower gate-source voltage below the high node. At ff, 85 C and 1.08 V that voltage, at
+the follower's share of the 80 uA, leaves the conducting input device too little drain-source voltage;
+stronger followers (attempts 5 to 7 below) raise the margin, which bears this out.
 
 Attempts (preamp bench, schematic, `signoff sim signoff/cieflax.toml preamp` at tt, slow and fast on
 copies of 063a911's circuit; margin at fast and 1.08 V; gain at tt, slow, fast):
