@@ -187,7 +187,7 @@ cycles.
 | seconds a cycle, one run alone | 40.1 s | a 14-cycle run of the converter at tt alone on the machine (steps of up to 50 LSB, a scratch bench), 2026-12-21 |
 | seconds a cycle, eight and more side by side | 41.5 s (42 to 47 s with the array extracted) | `adc` and `trim` at tt in the clean-clone CI run of 651ac0a (2823 s for 68 cycles, 2075 s for 50); extracted: `adc` at tt on 3d17129's circuit and the six `histogram` runs of the previous `make trim` |
 | CPU time of one CI run | about 490 minutes: converter benches 306 (`adc` 140, `trim` 108, `wake` 58), block benches 177 (`th` 52, `ladder` 44, `latch_offset` 27, `slice` 21, `array_ends` 16, `latch` 9, `pd` 6, `bias` 2), the array's sign-off about 5 | run folders of the clean-clone CI run of 651ac0a, each run's first to last file |
-| CI's wall time on 8 cores | 69 minutes (the `cieflax` sign-off 63.5 of them); 77 minutes for ef9cfdf with three `wake` runs beside it; 83 minutes for c598b00 (the `cieflax` sign-off 78 of them) beside the `make converged` run and three latch runs, 44 to 59 s a converter cycle with up to twelve runs side by side | `bash .ci/run` on clean clones of 651ac0a, ef9cfdf and c598b00, 2026-12-21 |
+| CI's wall time on 8 cores | 69 minutes (the `cieflax` sign-off 63.5 of them); 77 minutes for ef9cfdf with three `wake` runs beside it; 83 minutes for c598b00 (the `cieflax` sign-off 78 of them) beside the `make converged` run and three latch runs, 44 to 59 s a converter cycle with up to twelve runs side by side; 67 minutes for 7b0f760 with nothing beside it (the `cieflax` sign-off 62 of them) | `bash .ci/run` on clean clones of 651ac0a, ef9cfdf, c598b00 and 7b0f760, 2026-12-21 |
 | estimate for 2 cores | about 240 minutes, against 100 | the CPU time above over two cores: one run alone is no faster than one of eight, so the CPU time scales as it stands; the `ladder` bench has since halved (`docs/notes/ladder-bench-sweep.md`) |
 
 Where a cycle's 40 s go (`docs/notes/converter-step-control.md`): nearly all of it evaluates the
