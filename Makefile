@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES = numpy scipy matplotlib pytest
-GENERATED = cir/preamp_array.sp cir/ladder.sp cir/cieflax_adc.sp cir/preamp_slice7.sp
+GENERATED = cir/preamp_array.sp cir/preamp_array_wl.sp cir/ladder.sp cir/cieflax_adc.sp cir/preamp_slice7.sp
 
 .PHONY: all deps netlists layout demo steps check test signoff pending clean trim converged seeds vcmo crossings
 

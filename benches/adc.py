@@ -19,7 +19,7 @@ def main():
     run = testbench.Run(cycles=WARM_UP + SAMPLES + testbench.LATENCY, name="adc", trim_top=top, trim_bottom=bottom,
                         input_source=testbench.sine(AMPLITUDE, SIGNAL_BIN, SAMPLES))
     record, rising = testbench.simulate(run, corner)
-    words = testbench.codes(record, rising, corner["vddd"])[WARM_UP:WARM_UP + SAMPLES]
+    words = testbench.codes(record, rising)[WARM_UP:WARM_UP + SAMPLES]
     result = spectrum.analyse(words, SIGNAL_BIN)
     # the input has zero phase at the first edge, so the record's first sample sits WARM_UP samples on
     expected = 360 * SIGNAL_BIN * WARM_UP / SAMPLES
@@ -33,7 +33,7 @@ def main():
     encoder = testbench.encoder_charge(corner["vddd"]) * corner["vddd"] / testbench.PERIOD
     analog_droop, digital_droop = testbench.droop(record, corner, start, stop)
     (corner["folder"] / "codes.txt").write_text("\n".join(str(word) for word in words) + "\n")
-    print(f"* schematic of the whole converter, encoder rtl in the loop; trim codes {top} and {bottom}")
+    print(f"* schematic of the whole converter, encoder rtl replayed on the latch lines; trim codes {top} and {bottom}")
     print(f"sndr_db = {result.sndr_db:.3f}")
     print(f"enob = {result.enob:.3f}")
     print(f"sfdr_db = {result.sfdr_db:.3f}")

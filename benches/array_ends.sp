@@ -1,5 +1,4 @@
-cieflax array ends: threshold errors of the units next to the terminations (schematic)
-.include ../cir/preamp_array.sp
+cieflax array ends: threshold errors of the units next to the terminations (the array extracted, from the sign-off's netlist)
 
 vdda vdda 0 {vdd}
 vbsrc bsrc 0 {vdd}
@@ -41,37 +40,70 @@ xarray vhp vhn rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14 
 
 * a teraohm from every node to ground: with the array extracted, the operating point needed it
 .option rshunt=1e12
+* each unit's threshold against its own taps' difference, in lsb, where its output crosses zero on a
+* 0.05 mV grid of the input. Each dc sweep starts from an op point solved from scratch (its plain newton
+* attempt fails, so it goes straight to gmin stepping), and a crossing needs only the two grid points
+* about it: so each window is first swept at 0.5 mV, every tenth grid point (units 1 and 2 share one
+* sweep, 62 and 63 another), then each unit on the grid from one coarse step below the coarse pair
+* about its crossing to one above (docs/notes/array-ends-bench-cost.md)
+.option noopiter
 .control
-* each unit's threshold against its own taps' difference, in lsb
-dc vd -10m 10m 0.05m
-let out = v(op32) - v(on32)
-meas dc at32 when out=0
-let error = (at32 - v(rp32)[0] + v(rn32)[0]) / 12.5m
-set centre = $&error
+setplot const
+let lo = vector(65)
+let hi = vector(65)
+foreach window 0 1 2
+  if $window = 0
+    dc vd -10m 10m 0.5m
+    set units = ( 32 )
+  end
+  if $window = 1
+    dc vd -0.40 -0.36 0.5m
+    set units = ( 1 2 )
+  end
+  if $window = 2
+    dc vd 0.36 0.40 0.5m
+    set units = ( 63 62 )
+  end
+  foreach u $units
+    let out = v(op{$u}) - v(on{$u})
+    let k = 0
+    let pair = -1
+    while k < length(out) - 1
+      if pair lt 0
+        if out[k] * out[k + 1] le 0
+          let pair = k
+        end
+      end
+      let k = k + 1
+    end
+    let const.lo[$u] = v(d)[0] + (pair - 1) * 0.5m
+    let const.hi[$u] = v(d)[0] + (pair + 2) * 0.5m
+  end
+end
 
-dc vd -0.40 -0.375 0.05m
-let out = v(op1) - v(on1)
-meas dc at1 when out=0
-let error = (at1 - v(rp1)[0] + v(rn1)[0]) / 12.5m
-set first = $&error
-
-dc vd -0.39 -0.36 0.05m
-let out = v(op2) - v(on2)
-meas dc at2 when out=0
-let error = (at2 - v(rp2)[0] + v(rn2)[0]) / 12.5m
-set second = $&error
-
-dc vd 0.375 0.40 0.05m
-let out = v(op63) - v(on63)
-meas dc at63 when out=0
-let error = (at63 - v(rp63)[0] + v(rn63)[0]) / 12.5m
-set last = $&error
-
-dc vd 0.36 0.39 0.05m
-let out = v(op62) - v(on62)
-meas dc at62 when out=0
-let error = (at62 - v(rp62)[0] + v(rn62)[0]) / 12.5m
-set next = $&error
+foreach u 32 1 2 63 62
+  let from = const.lo[$u]
+  let to = const.hi[$u]
+  dc vd $&from $&to 0.05m
+  let out = v(op{$u}) - v(on{$u})
+  meas dc at{$u} when out=0
+  let error = (at{$u} - v(rp{$u})[0] + v(rn{$u})[0]) / 12.5m
+  if $u = 32
+    set centre = $&error
+  end
+  if $u = 1
+    set first = $&error
+  end
+  if $u = 2
+    set second = $&error
+  end
+  if $u = 63
+    set last = $&error
+  end
+  if $u = 62
+    set next = $&error
+  end
+end
 
 let first = $first - $centre
 let second = $second - $centre

@@ -1,7 +1,5 @@
-bias bench: the bias driving the preamp array through a power-down release
+bias bench: the bias driving the preamp array (extracted, from the sign-off's netlist) through a power-down release
 .include ../cir/bias.sp
-.include ../cir/preamp.sp
-.include ../cir/preamp_array.sp
 .param vcmo=0.66
 vdda vdda 0 {vdd}
 * 5 ua reference from the bench, pushed into IBIAS

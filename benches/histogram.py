@@ -28,7 +28,7 @@ def convert(part, levels, corner):
     source = testbench.sampled_ramp(np.concatenate([levels[:1].repeat(WARM_UP), levels]) * testbench.LSB)
     run = testbench.Run(cycles=WARM_UP + levels.size + testbench.LATENCY, input_source=source, name=f"part{part}")
     record, rising = testbench.simulate(run, corner)
-    return testbench.codes(record, rising, corner["vddd"])[WARM_UP:WARM_UP + levels.size], run.simulated_cycles()
+    return testbench.codes(record, rising)[WARM_UP:WARM_UP + levels.size], run.simulated_cycles()
 
 
 def main():

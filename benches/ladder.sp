@@ -11,8 +11,10 @@ vpd pd 0 {vddd*sleep}
 cvcmo vcmo 0 1p
 
 * every op point below starts from scratch; the decoders defeat its first plain newton attempt, so
-* it goes straight to gmin stepping
-.option noopiter
+* it goes straight to gmin stepping, gmin divided by at most 5 a step rather than 10: half the
+* iterations at tt, about the same at slow and fast, every printed figure as it was; source stepping
+* was cheaper but settled off by 0.35 mV at slow (docs/notes/ladder-bench-sweep.md)
+.option noopiter gminfactor=5
 
 * trim pins at the mid code 32; the sweeps below alter them
 vtt0 tt0 0 {vddd*0}

@@ -1,5 +1,4 @@
-cieflax power-down current, whole converter, clock running (schematic)
-.include ../cir/preamp_array.sp
+cieflax power-down current, whole converter, clock running (the preamp array extracted, from the sign-off's netlist)
 .include ../cir/cieflax_adc.sp
 .include ../benches/package.sp
 

@@ -1,4 +1,4 @@
-cieflax averaged preamp offset, seven-unit slice (schematic until the slice is drawn)
+cieflax averaged preamp offset, seven-unit slice (simulated extracted: the sign-off gives the drawn cell)
 .include ../cir/preamp_slice7.sp
 
 vdda vdda 0 {vdd}
@@ -34,7 +34,9 @@ xslice vhp vhn rp0 rp1 rp2 rp3 rp4 rp5 rp6 rn0 rn1 rn2 rn3 rn4 rn5 rn6
 + vddp vbn vbp vddp 0 preamp_slice7
 
 .control
-dc vd -30m 30m 0.05m
+* +-20 mV holds the threshold of every sample (sigma about 1.2 mV); the centre output is near linear
+* there, so the threshold interpolated between points 0.25 mV apart is that of a finer sweep
+dc vd -20m 20m 0.25m
 let centre = v(outp3) - v(outn3)
 meas dc threshold when centre=0
 let offset_mv = threshold * 1000

@@ -1,5 +1,7 @@
 th bench: on-resistance, settling, input charge, hold drift, hd3, stress and power of the track-and-hold loaded by the preamp array
-.include ../cir/preamp_array.sp
+.include ../cir/preamp.sp
+* the array with its extraction's wire loads: the extracted array made this bench run over an hour a corner
+.include ../cir/preamp_array_wl.sp
 .param start_common=0.69 fin=96.875meg
 
 * supplies: the t/h alone on vsup, so its power is read there
@@ -58,7 +60,7 @@ xarray hp hn
 + rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14 rn15 rn16 rn17 rn18 rn19 rn20 rn21 rn22 rn23 rn24 rn25 rn26 rn27 rn28 rn29 rn30 rn31 rn32 rn33 rn34 rn35 rn36 rn37 rn38 rn39 rn40 rn41 rn42 rn43 rn44 rn45 rn46 rn47 rn48 rn49 rn50 rn51 rn52 rn53 rn54 rn55 rn56 rn57 rn58 rn59 rn60 rn61 rn62 rn63 rn64
 + outp0 outp1 outp2 outp3 outp4 outp5 outp6 outp7 outp8 outp9 outp10 outp11 outp12 outp13 outp14 outp15 outp16 outp17 outp18 outp19 outp20 outp21 outp22 outp23 outp24 outp25 outp26 outp27 outp28 outp29 outp30 outp31 outp32 outp33 outp34 outp35 outp36 outp37 outp38 outp39 outp40 outp41 outp42 outp43 outp44 outp45 outp46 outp47 outp48 outp49 outp50 outp51 outp52 outp53 outp54 outp55 outp56 outp57 outp58 outp59 outp60 outp61 outp62 outp63 outp64
 + outn0 outn1 outn2 outn3 outn4 outn5 outn6 outn7 outn8 outn9 outn10 outn11 outn12 outn13 outn14 outn15 outn16 outn17 outn18 outn19 outn20 outn21 outn22 outn23 outn24 outn25 outn26 outn27 outn28 outn29 outn30 outn31 outn32 outn33 outn34 outn35 outn36 outn37 outn38 outn39 outn40 outn41 outn42 outn43 outn44 outn45 outn46 outn47 outn48 outn49 outn50 outn51 outn52 outn53 outn54 outn55 outn56 outn57 outn58 outn59 outn60 outn61 outn62 outn63 outn64
-+ eqb vbn vbp vddp 0 preamp_array
++ eqb vbn vbp vddp 0 preamp_array_wl
 
 * on-resistance: copies at the input extremes and at mid-scale, 200 ua drawn through each switch
 btop rtop 0 v = v(vcmo) + 0.2
@@ -80,8 +82,9 @@ rsinkmidn rmhn sinkmid 1k
 
 * defined start: the hold nodes float in hold
 .ic v(hp)={start_common-0.2} v(hn)={start_common+0.2}
-* reltol 1e-3 moves held values by at most 0.14 mv against 1e-4 and takes 30 % fewer points
-.option method=gear reltol=1e-3
+* reltol 1e-3 moves held values by at most 0.14 mv against 1e-4 and takes 30 % fewer points;
+* klu factors the 7800 equations 3 to 5 times faster than the default solver: same points, same figures
+.option klu method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(phi) v(hp) v(hn) v(inp) v(inn) v(sig) i(vsup) i(vsensep) i(vsensen) v(vdda)

@@ -20,7 +20,7 @@ def main():
     run = testbench.Run(cycles=levels.size + testbench.LATENCY, input_source=testbench.sampled_ramp(levels),
                         trim_top=top, trim_bottom=bottom, name="trim")
     record, rising = testbench.simulate(run, corner)
-    words = testbench.codes(record, rising, corner["vddd"])[WARM_UP:WARM_UP + inputs.size]
+    words = testbench.codes(record, rising)[WARM_UP:WARM_UP + inputs.size]
     fit = transitions.offset_full_scale_ends(inputs, words, TRANSITIONS_EACH)
     print(f"* schematic; vernier ramp of {inputs.size} samples, step 64/{STEPS} lsb, over transitions 1-"
           f"{TRANSITIONS_EACH} and {64 - TRANSITIONS_EACH}-63; trim codes {top} and {bottom}")

@@ -31,8 +31,8 @@ def main():
         runs = [pool.submit(testbench.simulate, run, corner) for run in (woken, awake)]
         (record, rising), (reference, reference_rising) = [run.result() for run in runs]
     times = testbench.sample_times(rising)[testbench.LATENCY:]
-    words = testbench.codes(record, rising, corner["vddd"])
-    settled = settling.settled_code(testbench.codes(reference, reference_rising, corner["vddd"]))
+    words = testbench.codes(record, rising)
+    settled = settling.settled_code(testbench.codes(reference, reference_rising))
     seconds = settling.settling_time(times, words, times, [settled] * len(times), release)
     print(f"* schematic; release at {release * 1e9:.1f} ns, input {LEVEL} V differential, settled code {settled:.0f} "
           f"from a {REFERENCE_CYCLES}-cycle run that never enters power-down")

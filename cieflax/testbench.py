@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cieflax import records
+from cieflax import records, replay
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 5e-9
@@ -27,10 +27,18 @@ VREFN = 0.428
 VCMO_LOAD = 1e-12
 IBIAS = 5e-6
 SUPPLIES = ("vdda", "vddd", "vrefp", "vrefn", "vbias")
+LINES = " ".join(f"t{k}" for k in range(1, 64))
 # the encoder's planned power at 1.2 V and 200 MS/s, until the flow reports its own
 ENCODER_MW = 1.0
 ENCODER_VOLTS = 1.2
 ENCODER_PULSE = 400e-12
+# the encoder's reset pin rises here, before the first clock edge
+RESET_RELEASE = 1.05e-9
+# truncation-error tolerance: ngspice's default 7, and 1 for a run that stalls at 7 (a step that ends in
+# "timestep too small"), which is run again from the start at 1 (docs/notes/converter-step-control.md)
+TRTOL = 7
+TRTOL_RETRY = 1
+STALLED = re.compile(r"(?i)timestep too small; time = ([0-9.eE+-]+)")
 
 
 @dataclasses.dataclass
@@ -135,20 +143,17 @@ def sample_times(rising):
     return rising[:-1] + PERIOD / 2
 
 
-def deck(run, corner, vvp, folder):
+def deck(run, corner, trtol=TRTOL):
     rising, falling = clock_edges(run.cycles, run.clock_seed)
     vdd, vddd = corner["vdd"], corner["vddd"]
     stop = run.stop_time()
     trims = [f"vtt{bit} trim_t{bit} 0 {vddd if run.trim_top >> bit & 1 else 0}" for bit in range(6)]
     trims += [f"vtb{bit} trim_b{bit} 0 {vddd if run.trim_bottom >> bit & 1 else 0}" for bit in range(6)]
     trim_pins = " ".join([f"trim_t{bit}" for bit in range(6)] + [f"trim_b{bit}" for bit in range(6)])
-    converter = (ROOT / "cir/cieflax_adc.sp").read_text().replace('"$ROOT/build/cosim/encoder.vvp"', f'"{vvp.name}"')
-    (folder / "cieflax_adc.sp").write_text(converter)
     text = f"""* cieflax whole converter, {run.name}
 .include {corner['header']}
 .include {corner['netlist']}
-.include {ROOT / 'cir/preamp_array.sp'}
-.include cieflax_adc.sp
+.include {ROOT / 'cir/cieflax_adc.sp'}
 
 .include {ROOT / 'benches/package.sp'}
 
@@ -177,25 +182,25 @@ vclk clk_s 0 pwl({clock_pwl(rising, falling, vddd)})
 rclk clk_s clk 50
 vpd pd_s 0 pwl({digital_pwl(run.power_down, vddd)})
 rpd pd_s pd 50
-vrst rst_s 0 pwl(0 0 1n 0 1.05n {vddd})
-rrst rst_s rst_n 50
 {chr(10).join(trims)}
 
-* the encoder runs as rtl and draws nothing: its planned charge a cycle is drawn from vddd just after
-* each rising edge, as its registers and logic switch
+* the encoder is not in this deck: its rtl runs afterwards on the latch lines t1..t63 as they stood at
+* each rising edge of clkd (cieflax/replay.py). Its planned charge a cycle is drawn from vddd just after
+* each rising edge, as its registers and logic switch; its inputs' load is in the core
 iencoder vddd vssd pwl({encoder_pwl(rising, vddd)})
 
-xadc vinp vinn vcmo vrefp vrefn ibias clk pd rst_n {trim_pins} d0 d1 d2 d3 d4 d5 vdda vssa vddd vssd cieflax_adc
+xadc vinp vinn vcmo vrefp vrefn ibias clk pd {trim_pins} {LINES} clkd vdda vssa vddd vssd cieflax_core
 
 * a teraohm from every node to ground, about 2 na in all: with the array extracted, gmin stepping
-* alone did not settle the operating point (docs/notes/converter-extracted-op.md)
-.option klu method=trap reltol={os.environ.get("CIEFLAX_RELTOL", "1e-3")} abstol=1e-9 vntol=50u rshunt=1e12
+* alone did not settle the operating point (docs/notes/converter-extracted-op.md). vntol stays at
+* ngspice's 1 uv (docs/notes/converter-step-control.md)
+.option klu method=trap reltol={os.environ.get("CIEFLAX_RELTOL", "1e-3")} abstol=1e-9 rshunt=1e12 trtol={trtol}
 .control
 set wr_singlescale
 set wr_vecnames
-save d0 d1 d2 d3 d4 d5 clk vdda vssa vddd vssd i(vdda) i(vddd) i(vrefp) i(vrefn) i(vbias)
+save {LINES} clkd clk vdda vssa vddd vssd i(vdda) i(vddd) i(vrefp) i(vrefn) i(vbias)
 tran 200p {stop:.6e}
-wrdata {run.name}.txt d0 d1 d2 d3 d4 d5 clk vdda vssa vddd vssd i(vdda) i(vddd) i(vrefp) i(vrefn) i(vbias)
+wrdata {run.name}.txt {LINES} clkd clk vdda vssa vddd vssd i(vdda) i(vddd) i(vrefp) i(vrefn) i(vbias)
 .endc
 .end
 """
@@ -206,37 +211,47 @@ ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\)
 
 
 def simulate(run, corner):
-    """Run ngspice in a folder of the run's own name. Returns the records and the rising clock edges.
+    """Run ngspice in a folder of the run's own name, then the encoder's RTL on its latch lines.
 
-    No clock time limits the run: its length is set by its cycles, and the bench's own `minutes` in the
-    sign-off configuration ends a run that hangs."""
+    Returns the records, with the output word at each sample time under "codes", and the rising clock
+    edges. No clock time limits the run: its length is set by its cycles, and the bench's own `minutes`
+    in the sign-off configuration ends a run that hangs."""
     folder = corner["folder"] / run.name
     folder.mkdir(exist_ok=True)
-    vvp = folder / "encoder.vvp"
-    if not vvp.exists():
-        built = ROOT / "build/cosim/encoder.vvp"
-        if not built.exists():
-            raise SystemExit(f"{built} is missing: run make first")
-        vvp.symlink_to(built)
-    text, rising = deck(run, corner, vvp, folder)
-    (folder / f"{run.name}.sp").write_text(text)
     log = folder / f"{run.name}.log"
-    started = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", f"{run.name}.sp", "-o", log.name], cwd=folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    trouble = ERROR.findall(log.read_text(errors="replace")) if log.exists() else ["no log"]
+    for trtol in (TRTOL, TRTOL_RETRY):
+        text, rising = deck(run, corner, trtol)
+        (folder / f"{run.name}.sp").write_text(text)
+        started = time.monotonic()
+        done = subprocess.run(["ngspice", "-b", f"{run.name}.sp", "-o", log.name], cwd=folder,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        seconds = time.monotonic() - started
+        output = log.read_text(errors="replace") if log.exists() else ""
+        stalled = STALLED.search(output)
+        if stalled and trtol != TRTOL_RETRY:
+            log.rename(folder / f"{run.name}.trtol{trtol}.log")
+            print(f"* stalled {run.name}: timestep too small at {stalled.group(1)} s at trtol {trtol} after {seconds:.0f} s; "
+                  f"run again at trtol {TRTOL_RETRY}", flush=True)
+            continue
+        break
+    trouble = ERROR.findall(output) if output else ["no log"]
     if done.returncode or trouble:
         raise SystemExit(f"ngspice failed on {run.name} (exit {done.returncode}, {trouble[:2]}); see {log}")
-    seconds = time.monotonic() - started
     print(f"* run {run.name}: {run.simulated_cycles():.1f} cycles in {seconds:.0f} s, "
           f"{seconds / run.simulated_cycles():.1f} s a cycle", flush=True)
-    return records.read_wrdata(folder / f"{run.name}.txt"), rising
+    record = records.read_wrdata(folder / f"{run.name}.txt")
+    try:
+        record["codes"] = replay.output_codes(record, sample_times(rising), corner["vddd"], folder, RESET_RELEASE)
+    except ValueError as trouble:
+        raise SystemExit(f"{run.name}: {trouble}") from None
+    return record, rising
 
 
-def codes(record, rising, vddd):
+def codes(record, rising):
     """Output words at each cycle, aligned so that codes[n] belongs to the sample taken at rising[n]."""
-    bits = [record[f"d{bit}"] for bit in range(6)]
-    words = records.sample_codes(record["time"], bits, vddd, sample_times(rising))
+    words = record["codes"]
+    if words.size != sample_times(rising).size:
+        raise SystemExit(f"{words.size} output words for {sample_times(rising).size} sample times")
     return words[LATENCY:]
 
 

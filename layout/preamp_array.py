@@ -13,7 +13,7 @@ HEIGHT = 155.5
 UNITS = 65
 SLICE_UNITS = 7
 LINK_LENGTH = 13.5
-END_LINK_LENGTH = 15.5
+END_LINK_LENGTH = 18.2
 LOAD_LENGTH = 76.0
 
 LAYERS = {
@@ -64,6 +64,11 @@ LOAD_Y = 57.0
 LOAD_X = {"OUTP": 6.5, "OUTN": 15.0}
 LINK_Y = 136.0
 LINK_TOP = {"OUTP": 153.4, "OUTN": 154.4}
+# a link's body starts at LINK_Y, or lower if it would end above LINK_BODY_TOP, where its top head still
+# leaves the lower rise's via1 clear of its contacts; it starts no lower than LINK_BODY_FLOOR, where the
+# heads' pSD and EXTBlock (0.61 um past the body) keep 0.31 um from the loads'
+LINK_BODY_TOP = LINK_TOP["OUTP"] - 0.6
+LINK_BODY_FLOOR = LOAD_Y + LOAD_LENGTH + 0.61 + 0.31 + 0.61
 CAPS = {"OUTP": ("INP", 3.0, "left"), "OUTN": ("INN", 9.5, "right")}
 CAP_Y = 80.0
 CAP_SIDE = 2.9
@@ -314,9 +319,12 @@ def link_cell(kit, length, dummy):
     cell = kit.layout.create_cell(name)
     sheet = Sheet(kit.layout, cell)
     resistor = kit.rppd(length)
-    bottom, top = LINK_Y - 0.28, LINK_Y + length + 0.28
+    base = min(LINK_Y, LINK_BODY_TOP - length)
+    if base < LINK_BODY_FLOOR:
+        raise ValueError(f"a link of {length:g} um does not fit the link row above the loads")
+    bottom, top = base - 0.28, base + length + 0.28
     for out, x in LOAD_X.items():
-        sheet.place(resistor, x, LINK_Y)
+        sheet.place(resistor, x, base)
         centre = x + 0.5
         if dummy:
             # both heads on one metal1 loop beside the body, then to ground

@@ -8,3 +8,11 @@ cosim: build/cosim/encoder.vvp
 build/cosim/encoder.vvp: $(COSIM_SOURCES)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s encoder_cosim -o $@ $(COSIM_SOURCES)
+
+# the converter benches: the same RTL replayed on the thermometer words of the analog run
+REPLAY_SOURCES = benches/encoder_replay.sv rtl/encoder.sv
+cosim: build/cosim/replay.vvp
+
+build/cosim/replay.vvp: $(REPLAY_SOURCES)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s encoder_replay -o $@ $(REPLAY_SOURCES)

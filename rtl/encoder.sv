@@ -29,11 +29,12 @@ module encoder (
   // code k is hot where corrected bit k is 1 and bit k+1 is 0
   assign hot = corrected[63:0] & ~corrected[64:1];
 
-  // gray rom
+  // gray rom: each hot line ORs its code in through an AND, not an if, so that an unknown line (an
+  // undecided latch in simulation) gives an unknown code instead of dropping out
   always_comb begin
     gray = '0;
     for (int k = 0; k < 64; k++)
-      if (hot[k]) gray = gray | 6'(k ^ (k >> 1));
+      gray = gray | ({6{hot[k]}} & 6'(k ^ (k >> 1)));
   end
 
   // gray to binary

@@ -85,7 +85,7 @@ def test_slice_tiles_and_ports(drawn):
 
 def test_array_tiles_and_ports(drawn):
     layout, top = read(drawn, "preamp_array")
-    assert children(top) == {"preamp_unit": 65, "preamp_dummy": 2, "link_13p5": 62, "link_15p5": 2, "link_dummy": 3}
+    assert children(top) == {"preamp_unit": 65, "preamp_dummy": 2, "link_13p5": 62, "link_18p2": 2, "link_dummy": 3}
     assert labels(layout, top) == unit_ports(65) | BUS_PORTS
 
 
@@ -102,7 +102,7 @@ def test_end_links_are_the_long_ones(drawn):
                     if instance.cell.name.startswith("link"))
     names = [name for _, name in places]
     assert names[0] == names[-2] == names[-1] == "link_dummy"
-    assert names[1] == names[64] == "link_15p5"
+    assert names[1] == names[64] == "link_18p2"
     assert set(names[2:64]) == {"link_13p5"}
 
 

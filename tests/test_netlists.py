@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-GENERATED = ["preamp_array.sp", "ladder.sp", "cieflax_adc.sp", "preamp_slice7.sp"]
+GENERATED = ["preamp_array.sp", "preamp_array_wl.sp", "ladder.sp", "cieflax_adc.sp", "preamp_slice7.sp"]
 
 
 def test_committed_netlists_match_their_generator(tmp_path):

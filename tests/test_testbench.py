@@ -102,3 +102,54 @@ def test_trim_codes_reject_bad_files(tmp_path, text):
 def test_trim_codes_missing_file(tmp_path):
     with pytest.raises(ValueError):
         trimcodes.read(tmp_path / "none.toml")
+
+
+class FakeNgspice:
+    """stands in for ngspice: stalls at the first trtol in `stall`, else writes a log and a record"""
+
+    def __init__(self, stall):
+        self.stall, self.decks = stall, []
+
+    def __call__(self, command, cwd, **_):
+        deck = (cwd / command[2]).read_text()
+        trtol = int(deck.split("trtol=")[1].split()[0])
+        self.decks.append(trtol)
+        log = cwd / command[4]
+        if trtol in self.stall:
+            log.write_text("doAnalyses: TRAN:  Timestep too small; time = 2.331e-09, timestep = 2.5e-22\n")
+            return type("Done", (), {"returncode": 1})()
+        log.write_text("ok\n")
+        (cwd / "run.txt").write_text("time v(x)\n0 0\n1 1\n")
+        return type("Done", (), {"returncode": 0})()
+
+
+def corner_in(folder):
+    return {"vdd": 1.2, "vddd": 1.2, "header": folder / "h.spice", "netlist": folder / "n.spice",
+            "folder": folder, "name": "tt"}
+
+
+def test_a_stalled_run_is_run_again_at_trtol_one(tmp_path, monkeypatch, capsys):
+    fake = FakeNgspice(stall={7})
+    monkeypatch.setattr(testbench.subprocess, "run", fake)
+    monkeypatch.setattr(testbench.replay, "output_codes", lambda *args: np.zeros(3, dtype=int))
+    testbench.simulate(testbench.Run(cycles=2, input_source="dc 0"), corner_in(tmp_path))
+    assert fake.decks == [7, 1]
+    printed = capsys.readouterr().out
+    assert "stalled run: timestep too small at 2.331e-09 s at trtol 7" in printed
+    assert (tmp_path / "run" / "run.trtol7.log").is_file()
+
+
+def test_a_run_that_stalls_at_trtol_one_too_fails(tmp_path, monkeypatch):
+    fake = FakeNgspice(stall={7, 1})
+    monkeypatch.setattr(testbench.subprocess, "run", fake)
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        testbench.simulate(testbench.Run(cycles=2, input_source="dc 0"), corner_in(tmp_path))
+    assert fake.decks == [7, 1]
+
+
+def test_a_run_that_passes_is_run_once(tmp_path, monkeypatch):
+    fake = FakeNgspice(stall=set())
+    monkeypatch.setattr(testbench.subprocess, "run", fake)
+    monkeypatch.setattr(testbench.replay, "output_codes", lambda *args: np.zeros(3, dtype=int))
+    testbench.simulate(testbench.Run(cycles=2, input_source="dc 0"), corner_in(tmp_path))
+    assert fake.decks == [7]

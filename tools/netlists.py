@@ -10,7 +10,7 @@ TRIM_TAPS = 64
 TRIM_BITS = 6
 HOLD_UNITS = 25
 LINK_LENGTH = 13.5
-END_LINK_LENGTH = 15.5
+END_LINK_LENGTH = 18.2
 HOLD_TAP = 11
 
 GROUP = 8
@@ -49,16 +49,19 @@ def mos(name, drain, gate, source, bulk, kind, width, length, fingers=1):
             f"as={area_s:.4g}p ad={area_d:.4g}p ps={perimeter_s:.4g}u pd={perimeter_d:.4g}u")
 
 
-def preamp_array():
+def preamp_array(name="preamp_array"):
+    """the array with its extraction's wire loads; under a second name for the T/H bench, which the sign-off
+    would otherwise give the extracted array (too slow for CI there: README, Cost)"""
     ports = ["VHP", "VHN"] + [f"RP{k}" for k in range(UNITS)] + [f"RN{k}" for k in range(UNITS)]
     ports += [f"OUTP{k}" for k in range(UNITS)] + [f"OUTN{k}" for k in range(UNITS)] + ["EQB", "VBN", "VBP", "VDDP", "VSSA"]
-    lines = [GENERATED, ".subckt preamp_array " + " ".join(ports)]
+    lines = [GENERATED, f".subckt {name} " + " ".join(ports)]
     lines.append("\n* units; 0 and 64 take references three lsb beyond the ends and terminate the averaging")
     for k in range(UNITS):
         lines.append(f"XU{k} VHP VHN RP{k} RN{k} OUTP{k} OUTN{k} EQB VBN VBP VDDP VSSA preamp")
     lines.append("\n* averaging network, about 3.7 kohm: the unit's output resistance over this is near 2.7;")
     lines.append("* the end links are longer, so units 0 and 64, three lsb out, pull their neighbours as the")
-    lines.append("* missing rest of an endless array would")
+    lines.append("* missing rest of an endless array would; 18.2 um centres the end units' error between slow")
+    lines.append("* and fast, as the length shifts both corners alike and not their spread (docs/notes/array-ends-link.md)")
     for k in range(UNITS - 1):
         length = END_LINK_LENGTH if k in (0, UNITS - 2) else LINK_LENGTH
         lines.append(f"XRAP{k} OUTP{k} OUTP{k + 1} VSSA rppd w=1u l={length}u")
@@ -73,7 +76,7 @@ def preamp_array():
     for k in range(UNITS):
         lines.append(f"XCWOP{k} OUTP{k} VSSA cparasitic c=25f")
         lines.append(f"XCWON{k} OUTN{k} VSSA cparasitic c=25f")
-    lines.append(".ends preamp_array\n")
+    lines.append(f".ends {name}\n")
     return "\n".join(lines)
 
 
@@ -214,7 +217,13 @@ def converter():
     taps_n = " ".join(f"RN{k}" for k in range(UNITS))
     outs_p = " ".join(f"OUTP{k}" for k in range(UNITS))
     outs_n = " ".join(f"OUTN{k}" for k in range(UNITS))
-    lines = [GENERATED, ".subckt cieflax_adc " + " ".join(ports)]
+    therm = [f"T{k}" for k in range(1, UNITS - 1)]
+    core_ports = ["VINP", "VINN", "VCMO", "VREFP", "VREFN", "IBIAS", "CLK", "PD", *trims, *therm, "CLKD",
+                  "VDDA", "VSSA", "VDDD", "VSSD"]
+    lines = [GENERATED,
+             "* cieflax_core: the converter up to the latch lines T1..T63 and the encoder clock CLKD; the",
+             "* converter benches simulate it and replay the encoder's RTL on those lines (cieflax/replay.py)",
+             ".subckt cieflax_core " + " ".join(core_ports)]
     shifted = [f"TRIM_T{b}_A" for b in range(TRIM_BITS)] + [f"TRIM_B{b}_A" for b in range(TRIM_BITS)]
     lines.append("\n* control pins come at vddd levels: shifted to vdda for the analog blocks")
     for pin, vdda_pin in zip(["PD"] + trims, ["PD_A"] + shifted):
@@ -252,8 +261,12 @@ def converter():
         "XCRP VREFP VSSA cap_cmim w=70u l=70u",
         "XCRN VREFN VSSA cap_cmim w=70u l=70u",
         "XCWCK CLKL VSSD cparasitic c=150f",
-        "\n* encoder rtl through d_cosim (icarus); a level between 30 and 70 % of vddd is unknown, so a",
-        "* latch still undecided when the encoder samples shows up as an undecided output code",
+        ".ends cieflax_core",
+        "\n* cieflax_adc: the macro, the core and its encoder. The encoder is its RTL through d_cosim (icarus);",
+        "* a level between 30 and 70 % of vddd is unknown, so a latch still undecided when the encoder samples",
+        "* shows up as an undecided output code",
+        ".subckt cieflax_adc " + " ".join(ports),
+        "XCORE " + " ".join(core_ports) + " cieflax_core",
         "ABRIDGE [RST_N CLKD " + " ".join(f"T{k}" for k in range(UNITS - 2, 0, -1)) + "] ["
         + " ".join(["DRST", "DCLK"] + [f"DT{k}" for k in range(UNITS - 2, 0, -1)]) + "] TOBIT",
         ".model TOBIT adc_bridge in_low={0.3*vddd} in_high={0.7*vddd} rise_delay=10p fall_delay=10p",
@@ -272,6 +285,7 @@ def main():
     parser.add_argument("folder", type=Path)
     folder = parser.parse_args().folder
     (folder / "preamp_array.sp").write_text(preamp_array())
+    (folder / "preamp_array_wl.sp").write_text(preamp_array("preamp_array_wl"))
     (folder / "ladder.sp").write_text(ladder())
     (folder / "cieflax_adc.sp").write_text(converter())
     (folder / "preamp_slice7.sp").write_text(preamp_slice7())

@@ -7,8 +7,9 @@ full scale are trimmed in production by two 6-bit codes, one for each end transi
 ladder. The technique is resistive averaging: 65 preamplifiers drive an rppd network that pulls each
 output toward the line through its neighbours, so the input-referred offset falls well below a single
 unit's, and the two end units, taken three LSB beyond full scale with longer end links, terminate it.
-The whole converter is hand-written SPICE on kit devices; the encoder is SystemVerilog and runs inside the
-transistor simulation through ngspice's d_cosim.
+The whole converter is hand-written SPICE on kit devices; the encoder is SystemVerilog. The macro's
+netlist runs it inside the transistor simulation through ngspice's d_cosim; the converter benches run
+the transistors alone and then the same RTL on the latch lines they saved (`cieflax/replay.py`).
 
 ## Block diagram
 
@@ -27,13 +28,13 @@ transistor simulation through ngspice's d_cosim.
 | `th` | `cir/th.sp` | differential bootstrapped NMOS switches (112/0.13 um), 2.24 pF hold capacitors, PHI_TRK high tracks |
 | `ladder` | `cir/ladder.sp` (generated) | two rppd strings of 72 segments of about 25 ohm from VREFN, a fixed and 63 graded trim segments (about 5.6 to 8.5 ohm) for equal steps, two PMOS switches (fine and coarse) in every path to VREFP, VCMO from the middle taps through 200 kohm |
 | `preamp` | `cir/preamp.sp` | two NMOS pairs with cross-joined drains, rppd loads with PMOS sources, cross-gated clamp, neutralization |
-| `preamp_array` | `cir/preamp_array.sp` (generated), `layout/preamp_array.py` | 65 units, about 3.7 kohm averaging links, longer links at the ends; drawn, and simulated as schematic with its extraction's wire loads |
+| `preamp_array` | `cir/preamp_array.sp` (generated), `layout/preamp_array.py` | 65 units, about 3.7 kohm averaging links, 18.2 um links to the end units; drawn, simulated extracted in the converter, pd, bias and array_ends benches, and as its schematic with its extraction's wire loads (`cir/preamp_array_wl.sp`) in the T/H bench |
 | `preamp_slice7` | `cir/preamp_slice7.sp` (generated), `layout/preamp_array.py` | the seven-unit slice of the offset row; drawn, and simulated extracted |
 | `latch` | `cir/latch.sp` | StrongARM, skewed inverters and an SR latch |
 | `bias` | `cir/bias.sp` | Widlar core on IBIAS, 200 uA VBN and VBP drivers, power-down hold, VDDP header |
 | `clkgen` | `cir/clkgen.sp` | PHI_TRK and the equalizer from a sampling path on VDDA; CLKL and CLKD on VDDD; all stopped in power-down |
 | `levelshift` | `cir/levelshift.sp` | VDDD to VDDA level shifter for PD and the twelve TRIM bits |
-| `cieflax_adc` | `cir/cieflax_adc.sp` (generated) | the top level with on-chip decoupling (400 pF on VDDD, 300 pF on VDDA, half of each damped) and the co-simulated encoder |
+| `cieflax_core`, `cieflax_adc` | `cir/cieflax_adc.sp` (generated) | the core: every block up to the latch lines T<63:1> and the encoder clock CLKD, with on-chip decoupling (400 pF on VDDD, 300 pF on VDDA, half of each damped); the macro: the core and the co-simulated encoder |
 | encoder | `rtl/encoder.sv` | registered thermometer, 3-input majority bubble correction, one-hot, Gray ROM, binary register |
 
 The generated netlists are written by `tools/netlists.py` (`make netlists`); edit the generator, not them.
@@ -164,9 +165,10 @@ the `trim` bench's figures with them are in the results table.
 ## Cost
 
 Every converter bench runs the whole converter as transistors, the array with its extraction's wire
-loads, with the encoder RTL co-simulated by Icarus, through ngspice 45 with one thread, KLU and the
-trapezoidal method at reltol 1e-3, a 200 ps print step, saving only the output bits, the supplies and
-their currents. Its cost follows the number of simulated clock cycles, which `cieflax/cost.py` counts
+loads, through ngspice 45 with one thread, KLU and the trapezoidal method at reltol 1e-3, a 200 ps
+print step, saving only the 63 latch lines, the encoder clock, the supplies and their currents; the
+encoder RTL then runs in Icarus on the words the latch lines held at each encoder clock edge
+(`cieflax/replay.py`). Its cost follows the number of simulated clock cycles, which `cieflax/cost.py` counts
 from the benches' own constants and the rows' corners; `tests/test_cost.py` fails above 500 cycles in
 one CI run or a run over 70.
 

@@ -23,7 +23,7 @@ Figures come from the schematic unless the row says extracted. The run that made
 | R9 | whole-converter benches do not fit CI | cost counted in simulated cycles; committed trim codes; see D9 | the README's cost table; `tests/test_cost.py` | see D9 |
 | S1 | power-down turns every tap switch off, so both strings and VCMO fall to VREFN and the driver's common mode with them | PMOS switches cut the middle taps from VCMO in power-down and join an always-on divider of about 2 uA at the strings' middle ratio | bench `ladder` (`vcmo_pd_shift_abs_mv`, row `vcmo_hold`); `wake.settle_ns` | met: VCMO moves 0.45, 0.68 and 0.08 mV at tt, slow and fast (CI run of 651ac0a) |
 | S2 | at ff, 85 C and 1.08 V the preamp's input pair at the top of the range has almost no drain-source voltage | PMOS current sources carry about 25 of each output's 40 uA | bench `preamp` at fast with vdd 1.08 (row `preamp_low_supply`) | open: -31.9 mV saturation margin (preamp bench, fast, 1.08 V, CI run of 651ac0a); pending. Seven attempts (`docs/notes/preamp-low-supply.md`): two clamp followers a node gave +13.6 mV with DRC and LVS clean, but stopped the latch bench at slow, and were withdrawn |
-| S3 | one dummy unit at each end cannot terminate averaging with R_L/R_avg near 2.7 | units 0 and 64 take taps three LSB beyond the ends; the end links are 15 % longer | bench `array_ends` | met at tt and slow, open at fast: worst of units 1, 2, 62 and 63 is 0.070, 0.026 and 0.144 LSB from the centre at tt, slow and fast against 0.1 (array_ends bench on the schematic array with its wire loads, CI run of 651ac0a); pending. End links of 18.2 um in place of 15.5 give 0.023, 0.070 and 0.094 LSB (`docs/notes/array-ends-link.md`), to land with the next tester histogram |
+| S3 | one dummy unit at each end cannot terminate averaging with R_L/R_avg near 2.7 | units 0 and 64 take taps three LSB beyond the ends; the end links, 18.2 um against 13.5 um for the others, centre the end units' error between slow and fast (`docs/notes/array-ends-link.md`), in the netlist and drawn | bench `array_ends` | met: worst of units 1, 2, 62 and 63 is 0.023, 0.070 and 0.094 LSB from the centre at tt, slow and fast against 0.1 (array_ends bench on the schematic array with its wire loads, signoff sim in a scratch copy, 2026-12-21); 0.070, 0.026 and 0.144 with the 15.5 um links before |
 | S4 | the encoder runs as RTL and draws nothing, so power and power-down current leave it out | the benches add the plan's estimate: since D2 the `adc` bench draws the encoder's charge from VDDD as a current load | `adc` (`power_encoder_estimate_mw`), `pd` (`encoder_estimate_ua`) | estimate in place; the flow's own figures replace it once the encoder goes through the flow |
 | D1 | the latch was benched at a node that does not exist (1.0 V through 5 kohm) | the latch benched on the extracted seven-unit slice with the bias block and the real clkgen (`benches/latch.sp`, `benches/latch_offset.sp`); SR latch and equalizer release resized (`docs/notes/latch-real-node.md`) | rows `latch_decision`, `latch_correct`, `latch_commit_margin`, `clock_track_window`, `clock_preamp_settle`, `latch_kickback`, `latch_cm_recovery`, `latch_offset`, `latch_power` at tt, slow and fast | repaired bench, rows open: decision 291, 577 and 185 ps against 200; commit margin -59, -38 and -103 ps; track window 1335 ps at slow; input common mode at CLK rising 44 to 51 mV against 20; latch offset sigma 4.76, 5.30 and 4.44 mV against 4 (8 seeds; 5.50, 4.22 and 7.62 mV in the clean-clone CI run of c598b00, whose draws differ); 63 latches 1524 uW at tt and 2170 at fast against 1500; kick 0.15 to 0.31 mV at the preamp input and preamp settle 2279 to 2299 ps are met (CI run of 651ac0a); three attempts recorded for the timing rows (`docs/notes/latch-real-node.md`) and three for the offset, which met it at tt only (`docs/notes/latch-offset.md`) |
 | D2 | the sampling edge shared a nearly undecoupled VDDD with 63 latches and the encoder; benches supplied ideally | package model on every supply and ground pin (`benches/package.sp`), the encoder's charge drawn from VDDD, the sampling path on VDDA (`cir/clkgen.sp`), decoupling sized from the droop (`docs/notes/supply-package-droop.md`) | `adc` at every corner, printing `droop_vdda_mv` and `droop_vddd_mv` | repaired: droop 12.7 mV on VDDA and 15.4 mV on VDDD at tt, against 22 and 304 mV before the decoupling was sized (adc, CI run of ef9cfdf) |

@@ -38,7 +38,9 @@ device and resistor of a unit, shorted to VSSA (NMOS, resistors) or VDDP (PMOS),
 link row carries two rppd links a tile (OUTP and OUTN) at the load row's pitch. Link k joins the
 outputs of units k and k + 1. The links at both ends of the row are shorted dummies (under the dummy
 units and the last unit), so every real link has real neighbours. In the array the first and last
-links are 15.5 um long and the rest 13.5 um, as in the netlist.
+links are 18.2 um long and the rest 13.5 um, as in the netlist. A link that would not leave its top
+head below the via to the next unit starts lower: the end links start 1.4 um below the others, and
+their implant stands 0.38 um from the loads' (0.31 um is the least).
 
 ## Ports
 
@@ -58,6 +60,10 @@ DRC of the three cells about 1.5 min. Density and antenna rules were not run.
 | preamp | 17.0 x 155.5 | 2,644 | clean | 15 devices, 11 ports match | 121 |
 | preamp_slice7 | 153.0 x 155.5 | 23,792 | clean | 117 devices, 35 ports match | 968 |
 | preamp_array | 1139.0 x 155.5 | 177,110 | clean | 1,103 devices, 267 ports match | 8,234 |
+
+With the end links at 18.2 um (`signoff run signoff/preamp_array.toml` in a scratch copy on
+2026-12-21, SIGNOFF PASS) the three cells are again DRC and LVS clean with the same device and port
+counts; the array's wiring is 8,235 fF, and the outputs of units 0, 1, 63 and 64 lose at most 0.2 fF.
 
 In the extracted array, the wiring adds 652 fF to VHP and 690 fF to VHN (against 120 fF each in the
 netlist's wire-load estimate, which assumed a 700 um row), 741 fF to VBN, 601 fF to VBP, 497 fF to EQB

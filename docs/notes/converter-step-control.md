@@ -1,4 +1,4 @@
-# Converter cycle cost: where the time goes, and a looser step control that the co-simulation refuses
+# Converter cycle cost: where the time goes, a looser step control that the co-simulation refuses, and the encoder replayed instead
 
 What failed: a converter cycle costs about 40 s of one core (README, Cost), so CI's whole-converter
 cycles alone need about 167 minutes on two cores against the 100-minute bar.
@@ -22,6 +22,49 @@ Icarus Shim VPI" errors from 7.8 ns on: a rejected step takes analog time back, 
 co-simulation, already advanced, cannot follow, so the encoder's state after such a step is not
 trustworthy. Stopped and not adopted; the benches keep ngspice's choice of trtol 1.
 
-Open: the saving is real only without an XSPICE device in the analog deck, for instance by saving
-the 63 thermometer lines with the encoder's input load and running the same RTL on them afterwards.
-That changes every converter bench and the macro's netlist and was not tried here.
+Fix (adopted): the converter benches simulate `cieflax_core`, the macro without its encoder (the 5 fF
+input load of each line and the 100 fF clock root stay in it; the encoder's charge was already a
+current drawn from VDDD by the bench), save the 63 latch lines and CLKD, and afterwards run the same
+RTL in Icarus on the words those lines held at each rising edge of CLKD, read with the bridge's levels
+(0 below 30 % of VDDD, 1 above 70 %, x between; the clock rising at 70 %); `cieflax/replay.py` with
+`benches/encoder_replay.sv`, tested by `tests/test_replay.py`. With no XSPICE device in the deck,
+ngspice keeps trtol 7. `cieflax_adc`, the macro as delivered, is now that core plus the co-simulated
+encoder, and the `pd` bench still runs it so.
+
+| run (tt, schematic, 2026-12-21) | co-simulated encoder (landed deck) | encoder replayed |
+|---|---|---|
+| 15-cycle scratch bench, 12 samples with steps of up to 62 LSB, side by side with about five other runs | codes 11 12 47 1 61 33 37 22 54 29 43 44; 440 s, 29.3 s a cycle | the same 12 codes; 252 s, 16.8 s a cycle |
+| `adc` bench (`signoff sim signoff/cieflax.toml adc --corner tt`) | 35.146 dB, 10.86 mW (clean-clone CI run of c598b00) | 35.146 dB, 10.87 mW, phase error -0.78 degrees; 909 s for 68 cycles, 13.4 s a cycle beside four to six other runs |
+| `wake` bench at tt | 25.8 ns | 25.799 ns; 12.3 and 14.9 s a cycle |
+
+A cycle costs about a third of what it did. The replay's tests also showed that the Gray ROM, written
+with `if (hot[k])`, dropped an unknown line instead of passing it on, so an undecided latch at the
+transition gave code 0 rather than an undecided code (`encoder-unknown-line.md`).
+
+What failed next: at trtol 7 one of the eight runs of `make trim` (part 6) stopped at 2.33 ns with
+"Timestep too small ... trouble with node xpackage.vdda_l", the inner node of the VDDA bond wire in
+the package model; with `method=gear` the `adc` bench stopped the same way at tt at 164 ns, and with
+the array extracted at slow at 64 ns. The same part 6 deck passed with trtol 1 (1308 points in 30 ns,
+216 s), trtol 3 (871 points), a 50 ps maximum step (952 points) and `xmu=0.45` (647 points), but
+`itl4=40` did not: the step stalls there, it is not short of iterations.
+
+Attempt: 200 ohm across each 1 nH bond wire of the package model, for the wire's loss at GHz. Part 6
+then ran its 30 ns (642 points, 94 s; 656 with 1 kohm, 610 with 50 ohm), but in the next `make trim`
+part 3 stalled at 8.62 ns at the same node, and the `adc` bench at slow with the array extracted at
+269 ns: the damping only moved the steps. Withdrawn; the package model is R and L again.
+
+Attempt: ngspice's default vntol of 1 uV in place of the decks' 50 uV. Part 3's deck (30 ns, the
+array extracted) stalled at 8.62 ns with 50 uV and ran through with 1 uV (651 points, 94 s; 621
+points with the damped package, 125 s with KLU and 241 s with ngspice's default solver); but in the
+`make trim` that followed, part 1 stalled at 8.62 ns with 1 uV. Kept, as the default, but not a cure.
+
+Cause: not found. Every stall named the inner node of the VDDA bond wire; five of the seven came in
+the first two cycles (2.33 ns, three at 8.62 ns, one 1.1 ns after a rising edge), the others at 64,
+164 and 269 ns; a stalled deck passed with any small change to its steps (trtol 3, a 50 ps maximum
+step, `xmu`, damping), so the changes above only move the steps off the stall. No run at trtol 1 has
+stalled: every converter run of the earlier CI runs used it.
+
+Fix: `simulate` runs a stalled run again from the start at trtol 1, prints a "* stalled" line naming
+the time, and keeps the stalled log (`tests/test_testbench.py`); a run that stalls at trtol 1 too fails
+the bench. A retried run costs its cycles twice over, which `cieflax/cost.py` does not count: the
+README's cost table names the retries of the CI run.

@@ -22,4 +22,4 @@ and 100 s with reltol 1e-3 (gear in both), and the held values moved by at most 
 runs at reltol 1e-3. A 200 ps print step instead moved them by up to 0.22 mV for a smaller saving.
 
 With those settings one corner takes about 18-20 minutes alone on this machine (tt, slow and fast
-each, final design), so the bench sets `minutes = 45` to leave room for CI's parallel runs.
+each, final design), so the bench sets a time-out (`minutes = 60` in `signoff/cieflax.toml` now) to leave room for CI's parallel runs.
