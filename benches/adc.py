@@ -1,4 +1,4 @@
-"""Whole converter at one corner: SNDR of a 64-sample coherent record at 96.875 MHz, and power (schematic)."""
+"""Whole converter at one corner: SNDR of a 64-sample coherent record at 96.875 MHz, and power (schematic, the preamp array extracted)."""
 
 import sys
 
@@ -33,7 +33,7 @@ def main():
     encoder = testbench.encoder_charge(corner["vddd"]) * corner["vddd"] / testbench.PERIOD
     analog_droop, digital_droop = testbench.droop(record, corner, start, stop)
     (corner["folder"] / "codes.txt").write_text("\n".join(str(word) for word in words) + "\n")
-    print(f"* schematic of the whole converter, encoder rtl replayed on the latch lines; trim codes {top} and {bottom}")
+    print(f"* the whole converter, schematic with the preamp array extracted, encoder rtl replayed on the latch lines; trim codes {top} and {bottom}")
     print(f"sndr_db = {result.sndr_db:.3f}")
     print(f"enob = {result.enob:.3f}")
     print(f"sfdr_db = {result.sfdr_db:.3f}")

@@ -1,4 +1,4 @@
-"""Offset and full-scale error after trim from a vernier ramp over the two ends of the range (schematic)."""
+"""Offset and full-scale error after trim from a vernier ramp over the two ends of the range (schematic, the preamp array extracted)."""
 
 import sys
 
@@ -22,7 +22,7 @@ def main():
     record, rising = testbench.simulate(run, corner)
     words = testbench.codes(record, rising)[WARM_UP:WARM_UP + inputs.size]
     fit = transitions.offset_full_scale_ends(inputs, words, TRANSITIONS_EACH)
-    print(f"* schematic; vernier ramp of {inputs.size} samples, step 64/{STEPS} lsb, over transitions 1-"
+    print(f"* schematic, the preamp array extracted; vernier ramp of {inputs.size} samples, step 64/{STEPS} lsb, over transitions 1-"
           f"{TRANSITIONS_EACH} and {64 - TRANSITIONS_EACH}-63; trim codes {top} and {bottom}")
     print(f"offset_signed_lsb = {fit.offset_lsb:.4f}")
     print(f"fullscale_signed_lsb = {fit.full_scale_lsb:.4f}")

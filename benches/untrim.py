@@ -1,4 +1,4 @@
-"""Untrimmed offset and full-scale error at tt, from the committed tester histogram at the mid codes (schematic).
+"""Untrimmed offset and full-scale error at tt, from the committed tester histogram at the mid codes (schematic, the preamp array extracted).
 
 The histogram is the transistor run of `make trim` named in its first line; this bench reads it again
 and simulates nothing, so that the untrimmed figure costs CI no converter cycles."""
@@ -19,7 +19,7 @@ def main():
     histogram = trim.read_histogram(HISTOGRAM)
     fit = fit_line(trim.transition_levels(histogram))
     made = Path(HISTOGRAM).read_text().splitlines()[0].lstrip("# ")
-    print(f"* schematic; from {HISTOGRAM.relative_to(testbench.ROOT)} ({made}), {histogram.samples} samples; "
+    print(f"* schematic, the preamp array extracted; from {HISTOGRAM.relative_to(testbench.ROOT)} ({made}), {histogram.samples} samples; "
           "not simulated in this run")
     print(f"offset_signed_lsb = {fit.offset_lsb:.4f}")
     print(f"fullscale_signed_lsb = {fit.full_scale_lsb:.4f}")

@@ -1,4 +1,4 @@
-"""Wake-up: codes after power-down release against the settled code of a run that never enters power-down (schematic)."""
+"""Wake-up: codes after power-down release against the settled code of a run that never enters power-down (schematic, the preamp array extracted)."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -34,7 +34,7 @@ def main():
     words = testbench.codes(record, rising)
     settled = settling.settled_code(testbench.codes(reference, reference_rising))
     seconds = settling.settling_time(times, words, times, [settled] * len(times), release)
-    print(f"* schematic; release at {release * 1e9:.1f} ns, input {LEVEL} V differential, settled code {settled:.0f} "
+    print(f"* schematic, the preamp array extracted; release at {release * 1e9:.1f} ns, input {LEVEL} V differential, settled code {settled:.0f} "
           f"from a {REFERENCE_CYCLES}-cycle run that never enters power-down")
     print(f"settle_ns = {seconds * 1e9:.3f}")
     print(f"cycles = {woken.simulated_cycles() + awake.simulated_cycles():.1f}")
