@@ -192,9 +192,9 @@ iencoder vddd vssd pwl({encoder_pwl(rising, vddd)})
 xadc vinp vinn vcmo vrefp vrefn ibias clk pd {trim_pins} {LINES} clkd vdda vssa vddd vssd cieflax_core
 
 * a teraohm from every node to ground, about 2 na in all: with the array extracted, gmin stepping
-* alone did not settle the operating point (docs/notes/converter-extracted-op.md). vntol stays at
-* ngspice's 1 uv (docs/notes/converter-step-control.md)
-.option klu method=trap reltol={os.environ.get("CIEFLAX_RELTOL", "1e-3")} abstol=1e-9 rshunt=1e12 trtol={trtol}
+* alone did not settle the operating point (docs/notes/converter-extracted-op.md). abstol and vntol stay at
+* ngspice's 1 pa and 1 uv: looser, runs at trtol 7 stalled (docs/notes/converter-step-control.md)
+.option klu method=trap reltol={os.environ.get("CIEFLAX_RELTOL", "1e-3")} rshunt=1e12 trtol={trtol}
 .control
 set wr_singlescale
 set wr_vecnames

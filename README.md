@@ -157,9 +157,13 @@ Other targets, none of them run by CI:
 
 The production trim is described in `docs/trim.md`. At tt the tester histogram of `make trim` (682
 samples of a slow ramp at the mid codes in 8 runs side by side, 714 converter cycles, 2026-12-21, the
-final circuit's schematic) gives an untrimmed offset of -0.001 LSB and a full-scale error of +0.955 LSB;
-the procedure picks TRIM_T = 41 and TRIM_B = 41, which the step table predicts to leave -0.001 LSB and
-+0.038 LSB. Its narrowest code got 10 hits. The converter benches apply those codes at every corner;
+final circuit with the preamp array extracted; one of the eight runs stalled at trtol 7 and was run
+again at trtol 1) gives an untrimmed offset of +0.996 LSB and a full-scale error of -0.182 LSB; the
+procedure picks TRIM_T = 39 and TRIM_B = 22, which the step table predicts to leave -0.010 LSB and
+-0.029 LSB. Its narrowest code got 9 hits. The offset comes with the extracted array: the previous
+histogram, on the array's schematic with its wire loads and 15.5 um end links, gave -0.001 LSB and
++0.955 LSB and the codes 41 and 41; an earlier one with the array extracted (feac4bb) gave +1.05 LSB.
+It was not traced to a net. The converter benches apply the codes at every corner;
 the `trim` bench's figures with them are in the results table.
 
 ## Cost

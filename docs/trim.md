@@ -108,7 +108,8 @@ A test also runs the procedure on the committed `trim/steps_tt.csv` for six erro
 2.3 LSB: the codes lie within 1.5 codes of the moves worked out by hand at 0.110 LSB a code, and the
 predicted errors stay below 0.06 LSB.
 
-The converter's own tester histogram at tt (`make trim`, `trim/histogram_tt.csv`) gives an untrimmed
-offset of +1.05 LSB and a full-scale error of -0.16 LSB, and the procedure picks TRIM_T = 39 and
-TRIM_B = 21 (`trim/codes.toml`), predicted to leave -0.01 and +0.04 LSB. The `trim` bench measures the
+The converter's own tester histogram at tt (`make trim`, `trim/histogram_tt.csv`, the preamp array
+extracted) gives an untrimmed offset of +0.996 LSB and a full-scale error of -0.182 LSB, and the
+procedure picks TRIM_T = 39 and TRIM_B = 22 (`trim/codes.toml`), predicted to leave -0.010 and -0.029
+LSB. The `trim` bench measures the
 converter with those codes at tt, slow and fast; its figures are in the README.

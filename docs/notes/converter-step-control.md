@@ -58,13 +58,20 @@ array extracted) stalled at 8.62 ns with 50 uV and ran through with 1 uV (651 po
 points with the damped package, 125 s with KLU and 241 s with ngspice's default solver); but in the
 `make trim` that followed, part 1 stalled at 8.62 ns with 1 uV. Kept, as the default, but not a cure.
 
-Cause: not found. Every stall named the inner node of the VDDA bond wire; five of the seven came in
-the first two cycles (2.33 ns, three at 8.62 ns, one 1.1 ns after a rising edge), the others at 64,
-164 and 269 ns; a stalled deck passed with any small change to its steps (trtol 3, a 50 ps maximum
-step, `xmu`, damping), so the changes above only move the steps off the stall. No run at trtol 1 has
-stalled: every converter run of the earlier CI runs used it.
+Cause: the decks' `abstol=1e-9`, a thousand times ngspice's default current tolerance, so Newton's
+method accepted device currents a nanoampere from converged. In the first clean-clone CI run of this
+deck (459f762, 2026-12-21) the `adc` bench at slow stalled at 1.46 ns at trtol 7 and, run again, at
+1.35 ns at trtol 1, and `wake` at fast at 26.5 ns. Each stalled deck, cut to 30 or 40 ns with its
+steps unchanged, was run again with one option changed:
 
-Fix: `simulate` runs a stalled run again from the start at trtol 1, prints a "* stalled" line naming
-the time, and keeps the stalled log (`tests/test_testbench.py`); a run that stalls at trtol 1 too fails
+| deck (stall) | as run | abstol 1e-12 | other changes |
+|---|---|---|---|
+| `adc` slow, array extracted (1.35 ns at trtol 1, 1.46 ns at 7) | stalls at 1.35 ns | passes: 653 points, 90 s | gear at trtol 1 passes (1834 points, 189 s); reltol 1e-4 passes (1531, 166 s); 1 nS shunts pass (659, 87 s); `noopiter` and ngspice's default solver stall at 1.46 ns |
+| `make trim` part 1 (8.62 ns at trtol 7, vntol 1 uV) | stalls at 8.62 ns | passes: 649 points, 88 s | |
+| `wake` fast (26.5 ns at trtol 7) | | passes: 993 points in 40 ns, 93 s | |
+
+Fix: the converter decks leave abstol and vntol at ngspice's defaults (1 pA, 1 uV). In case a run
+still stalls, `simulate` runs it again from the start at trtol 1, prints a "* stalled" line naming the
+time, and keeps the stalled log (`tests/test_testbench.py`); a run that stalls at trtol 1 too fails
 the bench. A retried run costs its cycles twice over, which `cieflax/cost.py` does not count: the
 README's cost table names the retries of the CI run.
