@@ -56,23 +56,23 @@ The generated netlists are written by `tools/netlists.py` (`make netlists`); edi
 
 ## Results
 
-All figures below come from the schematic, with the seven-unit slice simulated extracted and the
-preamp array simulated as its schematic with its extraction's wire loads (690 fF on each hold line),
-at the trim codes 41 and 41 of the tester histogram. They are from the clean-clone CI run of c598b00
-(`bash .ci/run`, 2026-12-21, 83 minutes on 8 cores beside the `make converged` run), whose verdicts
-were SIGNOFF OPEN for `cieflax` (every failure on the pending list) and SIGNOFF PASS for
-`preamp_array`, with 263 tests passed and 2 listed misses. `signoff/pending` lists every row not met,
-with its figure and reason.
+All figures below come from the schematic, with the seven-unit slice and the 65-unit preamp array
+simulated extracted (capacitance only) wherever a bench holds them, except the T/H bench, which takes
+the array's schematic with its extraction's wire loads (690 fF on each hold line); the trim codes are
+39 and 22 from the tester histogram. They are from the clean-clone CI run of 28a5cc6 (`bash .ci/run`,
+2026-12-21, 22 minutes on 8 cores beside the `make converged` run), whose verdicts were SIGNOFF OPEN
+for `cieflax` (every failure on the pending list) and SIGNOFF PASS for `preamp_array`, with 277 tests
+passed and 2 listed misses. `signoff/pending` lists every row not met, with its figure and reason.
 
 | row | limit | tt | slow | fast | run | status |
 |---|---|---|---|---|---|---|
-| function_tt, function (adc.sndr_db) | >= 31.9 dB | 35.15 | 34.75 | 36.29 | adc | met |
-| power (adc.power_mw) | <= 12 mW | 10.86 (9.86 transistors, 1.0 encoder estimate) | | | adc | met |
-| offset_trimmed (trim.offset_lsb) | <= 0.5 LSB | 0.009 | 0.009 | 0.019 | trim | met |
-| fullscale_trimmed (trim.fullscale_lsb) | <= 0.5 LSB | 0.076 | 0.483 | 0.171 | trim | met |
-| offset_untrimmed, fullscale_untrimmed | printed | 0.001, 0.955 | | | untrim, from the tester histogram | stretch |
+| function_tt, function (adc.sndr_db) | >= 31.9 dB | 36.72 | 34.90 | 36.87 | adc | met |
+| power (adc.power_mw) | <= 12 mW | 10.93 (9.93 transistors, 1.0 encoder estimate) | | | adc | met |
+| offset_trimmed (trim.offset_lsb) | <= 0.5 LSB | 0.009 | 0.257 | 0.184 | trim | met |
+| fullscale_trimmed (trim.fullscale_lsb) | <= 0.5 LSB | 0.076 | 0.245 | 0.035 | trim | met |
+| offset_untrimmed, fullscale_untrimmed | printed | 0.996, 0.182 | | | untrim, from the tester histogram | stretch |
 | preamp_offset_sigma (slice.offset_mv) | <= 1.5 mV | 1.15 | 1.15 | 1.16 | slice, extracted slice, 60 seeds | met |
-| wake_up (wake.settle_ns) | <= 100 ns | 25.8 | 25.8 | 20.8 | wake | met |
+| wake_up (wake.settle_ns) | <= 100 ns | 20.8 | 25.8 | 20.8 | wake | met |
 | pd_current (pd.current_ua, 85 C) | <= 20 uA | 10.8 | 9.7 | 15.3 | pd | met |
 | pd_split_supply | <= 20 uA | | | 14.9 (VDDD 1.08 V) | pd | met |
 | preamp_gain, preamp_saturation | >= 3.5, >= 0 mV | 4.62, 129 | 4.73, 91 | 4.37, 174 | preamp | met |
@@ -80,15 +80,16 @@ with its figure and reason.
 | preamp_rout (preamp.rout_over_ravg) | >= 10 | 5.51 | 7.20 | 4.68 | preamp | pending |
 | ladder rows (step, monotonic, range, switches, path share, vcmo_hold) | see `signoff/cieflax.toml` | step 0.1102, range +3.52, 28160 um, 5.57 pF, VCMO 0.45 mV | 0.1101, +3.52, 5.07 pF, 0.68 mV | 0.1103, +3.53, 6.34 pF, 0.08 mV | ladder | met |
 | ladder_tap_sigma (ladder_mismatch.tap32_error_mv) | <= 0.2 mV | 0.175 | 0.177 | 0.173 | ladder_mismatch, 30 seeds | met |
-| array_ends | <= 0.1 LSB | 0.070 | 0.026 | 0.144 | array_ends | pending |
+| array_ends | <= 0.1 LSB | 0.023 | 0.070 | 0.094 | array_ends | met |
 | th rows | see `signoff/pending` | settle 1696 ps, drift 3.47 mV | settle 1950 ps, drift 7.11 mV | settle 1605 ps, drift 4.26 mV | th | settle and drift pending; HD3, Ron, stress and track charge met |
 | latch rows | see `signoff/pending` | decision 291 ps, margin -59 ps, offset sigma 5.50 mV | 576 ps, -38 ps, 4.22 mV | 185 ps, -103 ps, 7.62 mV | latch and latch_offset (8 seeds) | pending but for kickback, settle and correctness |
 | clock_track_delay | 300 to 600 ps | 527 | 915 | 354 | clkgen | pending |
-| bias_recovery, vbn_time_constant | <= 20 ns, <= 5 ns | 14.1 ns, 4.51 ns | 31.7 ns, 4.76 ns | 19.6 ns, 4.49 ns | bias | recovery pending at slow |
+| bias_recovery, vbn_time_constant | <= 20 ns, <= 5 ns | 17.6 ns, 4.40 ns | 31.7 ns, 4.62 ns | 22.3 ns, 4.41 ns | bias | recovery pending at slow and fast |
 | model, encoder and flow rows | | not built | | | | pending |
 
 The `adc` bench at tt with three fixed mismatch seeds (`signoff sim signoff/cieflax.toml adc --corner tt
---samples 3` on fb717bf, the circuit and codes above, the transistor reference for the model) gave:
+--samples 3` on fb717bf: an earlier circuit with the array as its schematic with wire loads, the encoder
+co-simulated and the trim codes 41 and 41; not run again on this one) gave:
 
 | seed (signoff sample) | SNDR | SFDR |
 |---|---|---|
@@ -96,10 +97,13 @@ The `adc` bench at tt with three fixed mismatch seeds (`signoff sim signoff/cief
 | 1 | 35.14 dB | 42.4 dB |
 | 2 | 34.36 dB | 40.3 dB |
 
-At reltol 1e-4 in place of 1e-3 (`make converged` on c598b00's circuit, outside CI, 80.4 s a cycle)
-the `adc` bench at tt gives the same 64 codes, SNDR 35.146 dB, power 10.858 mW against 10.859 mW.
+At reltol 1e-4 in place of 1e-3 (`make converged` on 28a5cc6, this circuit and deck, outside CI, 24.7 s
+a cycle) the `adc` bench at tt gives the same 64 codes as the CI run, SNDR 36.716 dB, power 10.928 mW
+against 10.933 mW. The target ends with make's error because the `adc` bench prints no `agree_db`
+for the model row, which is not built.
 
-With the input common mode 10 mV above and below VCMO (`make vcmo`'s two runs at tt on fb717bf), the
+With the input common mode 10 mV above and below VCMO (`make vcmo`'s two runs at tt on fb717bf, the same
+earlier circuit; not run again on this one), the
 trimmed offset stays at -0.009 LSB and the full-scale error is -0.076 and +0.064 LSB, against -0.076
 LSB at VCMO.
 
@@ -145,7 +149,7 @@ Other targets, none of them run by CI:
 
 | target | what it does |
 |---|---|
-| `make trim` | the tester histogram at tt on transistors (`histogram` bench, eight runs side by side, about 714 converter cycles, about 50 minutes on 8 cores) and the trim codes that `cieflax/trim.py` picks from it: writes `trim/histogram_tt.csv` and `trim/codes.toml` |
+| `make trim` | the tester histogram at tt on transistors (`histogram` bench, eight runs side by side, about 714 converter cycles; the last one, 2026-12-21, took 24 minutes on 8 cores, and 44 more for one run that stalled and ran again at trtol 1, at the decks' earlier abstol) and the trim codes that `cieflax/trim.py` picks from it: writes `trim/histogram_tt.csv` and `trim/codes.toml` |
 | `make steps` | the ladder's trim-step table `trim/steps_tt.csv` from the ladder bench at tt |
 | `make layout` | the drawn unit, slice and array (`build/layout/*.gds`, never committed) and their LVS schematics |
 | `make crossings` | each block's bench at the four crossings of `crossings/crossings.toml`, outputs in `build/crossings/`; `tools/crossings_table.py` writes the table that `docs/review.md` (Crossings) holds |
@@ -168,13 +172,15 @@ the `trim` bench's figures with them are in the results table.
 
 ## Cost
 
-Every converter bench runs the whole converter as transistors, the array with its extraction's wire
-loads, through ngspice 45 with one thread, KLU and the trapezoidal method at reltol 1e-3, a 200 ps
-print step, saving only the 63 latch lines, the encoder clock, the supplies and their currents; the
-encoder RTL then runs in Icarus on the words the latch lines held at each encoder clock edge
-(`cieflax/replay.py`). Its cost follows the number of simulated clock cycles, which `cieflax/cost.py` counts
-from the benches' own constants and the rows' corners; `tests/test_cost.py` fails above 500 cycles in
-one CI run or a run over 70.
+Every converter bench runs the whole converter as transistors, the preamp array extracted, through
+ngspice 45 with one thread, KLU and the trapezoidal method at reltol 1e-3 and trtol 7, a 200 ps print
+step, saving only the 63 latch lines, the encoder clock, the supplies and their currents; the encoder
+RTL then runs in Icarus on the words the latch lines held at each encoder clock edge
+(`cieflax/replay.py`). A run that stalls with "timestep too small" is run again from the start at
+trtol 1 and says so (`docs/notes/converter-step-control.md`); none did in the CI run below. Its cost
+follows the number of simulated clock cycles, which `cieflax/cost.py` counts from the benches' own
+constants and the rows' corners; `tests/test_cost.py` fails above 500 cycles in one CI run or a run
+over 70.
 
 | bench | cycles of each run at one corner | corner runs in one CI run | cycles in one CI run |
 |---|---|---|---|
@@ -185,27 +191,24 @@ one CI run or a run over 70.
 | `untrim` | none: read from the committed tester histogram | 1 | 0 |
 | all | | | 490.5, against 500; longest run 68.0, against 70 |
 
-The counts come from `python3 -m cieflax.cost` (the benches' own constants). The previous round ran 778
-cycles.
+The counts come from `python3 -m cieflax.cost` (the benches' own constants).
 
 | measured | figure | run |
 |---|---|---|
-| seconds a cycle, one run alone | 40.1 s | a 14-cycle run of the converter at tt alone on the machine (steps of up to 50 LSB, a scratch bench), 2026-12-21 |
-| seconds a cycle, eight and more side by side | 41.5 s (42 to 47 s with the array extracted) | `adc` and `trim` at tt in the clean-clone CI run of 651ac0a (2823 s for 68 cycles, 2075 s for 50); extracted: `adc` at tt on 3d17129's circuit and the six `histogram` runs of the previous `make trim` |
-| CPU time of one CI run | about 490 minutes: converter benches 306 (`adc` 140, `trim` 108, `wake` 58), block benches 177 (`th` 52, `ladder` 44, `latch_offset` 27, `slice` 21, `array_ends` 16, `latch` 9, `pd` 6, `bias` 2), the array's sign-off about 5 | run folders of the clean-clone CI run of 651ac0a, each run's first to last file |
-| CI's wall time on 8 cores | 69 minutes (the `cieflax` sign-off 63.5 of them); 77 minutes for ef9cfdf with three `wake` runs beside it; 83 minutes for c598b00 (the `cieflax` sign-off 78 of them) beside the `make converged` run and three latch runs, 44 to 59 s a converter cycle with up to twelve runs side by side; 67 minutes for 7b0f760 with nothing beside it (the `cieflax` sign-off 62 of them) | `bash .ci/run` on clean clones of 651ac0a, ef9cfdf, c598b00 and 7b0f760, 2026-12-21 |
-| estimate for 2 cores | about 240 minutes, against 100 | the CPU time above over two cores: one run alone is no faster than one of eight, so the CPU time scales as it stands; the `ladder` bench has since halved (`docs/notes/ladder-bench-sweep.md`) |
+| seconds a cycle, one run alone | 11.1 s | a 15-cycle run of the converter at tt (steps of up to 62 LSB, a scratch bench) beside one other simulation, the CI run's tt netlists, 2026-12-21 |
+| seconds a cycle, eight and more side by side | 10.0 to 14.3 s (`adc` 10.0 to 11.8, `trim` 11.1 to 14.3, `wake` 12.5 to 13.1, its reference 17.3 to 22.9) | the converter benches of the clean-clone CI run of 28a5cc6 (`tools/cost_table.py`) |
+| the extracted array against the schematic's | 18.4 s a cycle extracted, 19.5 s with the array's schematic and wire loads | the `adc` bench at tt with the array extracted beside the eight `histogram` runs on the schematic array, run side by side, 2026-12-21 (at the decks' earlier abstol of 1 nA) |
+| CPU time of one CI run | about 180 minutes: converter benches 95 (`adc` 38, `trim` 31, `wake` 26), `pd` 28, block benches 56 (`th` 17, `latch_offset` 10, `bias` 9, `ladder` 7, `slice` 4, `latch` 3, `array_ends` 3, `ladder_mismatch` 3), the array's sign-off about 2 | the clean-clone CI run of 28a5cc6: each converter run's own seconds, each deck run's first to last file |
+| CI's wall time on 8 cores | 22 minutes (20:44 to 21:06), beside the `make converged` run | `bash .ci/run` on a clean clone of 28a5cc6, 2026-12-21 |
+| estimate for 2 cores | about 92 minutes, against 100 | the CPU time above over two cores, with the tests and the array's sign-off: a run alone costs what it costs among eight, so the CPU time scales as it stands |
 
-Where a cycle's 40 s go (`docs/notes/converter-step-control.md`): nearly all of it evaluates the
-2741 PSP MOSFETs and 558 rppd resistors at each Newton iteration, about 2000 time points a 7-cycle cut
-at trtol 1, which ngspice sets whenever an XSPICE device (the encoder's co-simulation) is in the deck.
-Keeping trtol at 7 halved the time points, but the Icarus co-simulation then logged "time reversal"
-errors whenever a step was rejected, so the benches keep trtol 1.
-
-The cycle bars hold; the wall-time aim of 30 minutes and the 2-core bar of 100 minutes do not. At 40 s a
-cycle, 500 cycles alone are 333 CPU-minutes, 167 minutes on two cores, so the two bars cannot both hold
-until a cycle costs about 2.5 times less or the converter benches run fewer cycles; the block benches,
-a third of the time, come next.
+Before this round a cycle cost about 40 s and a CI run about 490 CPU-minutes (69 minutes on 8 cores):
+ngspice cut trtol to 1 for the encoder's co-simulation, which doubled the time points
+(`docs/notes/converter-step-control.md`); the `slice`, `th`, `ladder` and `array_ends` benches have
+since lost a finer sweep than their answers needed, the default solver's factoring and repeated
+operating points (`docs/notes/slice-bench-sweep.md`, `th-bench-cost.md`, `ladder-bench-sweep.md`,
+`array-ends-bench-cost.md`). The next cut is `pd`: on the extracted array its seven short runs take
+28 CPU-minutes, against 6 on the array's schematic.
 
 The spectrum in `docs/spectrum_tt.png` is drawn by `cieflax/plot_spectrum.py` from the codes of the `adc`
 bench at tt (`make demo` writes it again).

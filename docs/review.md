@@ -23,7 +23,7 @@ Figures come from the schematic unless the row says extracted. The run that made
 | R9 | whole-converter benches do not fit CI | cost counted in simulated cycles; committed trim codes; see D9 | the README's cost table; `tests/test_cost.py` | see D9 |
 | S1 | power-down turns every tap switch off, so both strings and VCMO fall to VREFN and the driver's common mode with them | PMOS switches cut the middle taps from VCMO in power-down and join an always-on divider of about 2 uA at the strings' middle ratio | bench `ladder` (`vcmo_pd_shift_abs_mv`, row `vcmo_hold`); `wake.settle_ns` | met: VCMO moves 0.45, 0.68 and 0.08 mV at tt, slow and fast (CI run of 651ac0a) |
 | S2 | at ff, 85 C and 1.08 V the preamp's input pair at the top of the range has almost no drain-source voltage | PMOS current sources carry about 25 of each output's 40 uA | bench `preamp` at fast with vdd 1.08 (row `preamp_low_supply`) | open: -31.9 mV saturation margin (preamp bench, fast, 1.08 V, CI run of 651ac0a); pending. Seven attempts (`docs/notes/preamp-low-supply.md`): two clamp followers a node gave +13.6 mV with DRC and LVS clean, but stopped the latch bench at slow, and were withdrawn |
-| S3 | one dummy unit at each end cannot terminate averaging with R_L/R_avg near 2.7 | units 0 and 64 take taps three LSB beyond the ends; the end links, 18.2 um against 13.5 um for the others, centre the end units' error between slow and fast (`docs/notes/array-ends-link.md`), in the netlist and drawn | bench `array_ends` | met: worst of units 1, 2, 62 and 63 is 0.023, 0.070 and 0.094 LSB from the centre at tt, slow and fast against 0.1 (array_ends bench on the schematic array with its wire loads, signoff sim in a scratch copy, 2026-12-21); 0.070, 0.026 and 0.144 with the 15.5 um links before |
+| S3 | one dummy unit at each end cannot terminate averaging with R_L/R_avg near 2.7 | units 0 and 64 take taps three LSB beyond the ends; the end links, 18.2 um against 13.5 um for the others, centre the end units' error between slow and fast (`docs/notes/array-ends-link.md`), in the netlist and drawn | bench `array_ends` | met: worst of units 1, 2, 62 and 63 is 0.023, 0.070 and 0.094 LSB from the centre at tt, slow and fast against 0.1 (array_ends bench on the extracted array, clean-clone CI run of 28a5cc6); 0.070, 0.026 and 0.144 with the 15.5 um links before |
 | S4 | the encoder runs as RTL and draws nothing, so power and power-down current leave it out | the benches add the plan's estimate: since D2 the `adc` bench draws the encoder's charge from VDDD as a current load | `adc` (`power_encoder_estimate_mw`), `pd` (`encoder_estimate_ua`) | estimate in place; the flow's own figures replace it once the encoder goes through the flow |
 | D1 | the latch was benched at a node that does not exist (1.0 V through 5 kohm) | the latch benched on the extracted seven-unit slice with the bias block and the real clkgen (`benches/latch.sp`, `benches/latch_offset.sp`); SR latch and equalizer release resized (`docs/notes/latch-real-node.md`) | rows `latch_decision`, `latch_correct`, `latch_commit_margin`, `clock_track_window`, `clock_preamp_settle`, `latch_kickback`, `latch_cm_recovery`, `latch_offset`, `latch_power` at tt, slow and fast | repaired bench, rows open: decision 291, 577 and 185 ps against 200; commit margin -59, -38 and -103 ps; track window 1335 ps at slow; input common mode at CLK rising 44 to 51 mV against 20; latch offset sigma 4.76, 5.30 and 4.44 mV against 4 (8 seeds; 5.50, 4.22 and 7.62 mV in the clean-clone CI run of c598b00, whose draws differ); 63 latches 1524 uW at tt and 2170 at fast against 1500; kick 0.15 to 0.31 mV at the preamp input and preamp settle 2279 to 2299 ps are met (CI run of 651ac0a); three attempts recorded for the timing rows (`docs/notes/latch-real-node.md`) and three for the offset, which met it at tt only (`docs/notes/latch-offset.md`) |
 | D2 | the sampling edge shared a nearly undecoupled VDDD with 63 latches and the encoder; benches supplied ideally | package model on every supply and ground pin (`benches/package.sp`), the encoder's charge drawn from VDDD, the sampling path on VDDA (`cir/clkgen.sp`), decoupling sized from the droop (`docs/notes/supply-package-droop.md`) | `adc` at every corner, printing `droop_vdda_mv` and `droop_vddd_mv` | repaired: droop 12.7 mV on VDDA and 15.4 mV on VDDD at tt, against 22 and 304 mV before the decoupling was sized (adc, CI run of ef9cfdf) |
@@ -32,8 +32,8 @@ Figures come from the schematic unless the row says extracted. The run that made
 | D5 | the T/H shorted its input to VSSA at the start of each track | the grounding switch's driver resized so that it turns off within about 30 ps of the bottom switch turning on (`docs/notes/th-track-start-charge.md`) | row `th_track_charge` at every corner | repaired in part: the input-to-VSSA path carries 10 fC at tt (31 fC before); the charge drawn at track start is 210, 165 and 225 fC, against a bound of 448 fC (the hold capacitor's own charge at an input extreme, set after the first fast figure was seen), most of it the sampling pedestal's recovery (th bench, CI run of 651ac0a) |
 | D6 | device stress was checked at tt only | the stress row at every corner, with its terminal pairs listed in the bench | `th.stress_v` at tt, slow and fast | met: 1.375, 1.414 and 1.410 V against 1.5 (th bench, CI run of 651ac0a); gate-bulk is left out, with its reason in the bench |
 | D7 | the trim tap trees cost 181 mm of width and 67 pF of gate capacitance; junctions were mis-modelled | two-level selection, 28 mm and 5.6 pF at tt; junctions per finger count in the generator (`docs/notes/ladder-tap-switches.md`) | bench `ladder` (switch width and gate capacitance rows at every corner) | met: 6.4 times less width and 12 times less gate capacitance (ladder bench at tt); path move 0.083 % between corners |
-| D8 | the converter's numerics were not shown converged | a tt `adc` run at reltol 1e-4, outside CI (`make converged`); every converter run already steps at trtol 1, which ngspice sets for any deck with an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in each `adc`, `trim` and `wake` log) | the recorded pair of runs | closed: at reltol 1e-4 the `adc` bench at tt gives the same 64 codes as at 1e-3, SNDR 35.146 dB both, power 10.858 against 10.859 mW, VDDD droop 15.57 against 15.48 mV (`make converged` on c598b00's circuit, 80.4 s a cycle, against the clean-clone CI run of c598b00); the change is 0.000 dB against 0.3, so the options stay |
-| D9 | CI did not fit a smaller machine | whole-converter cycles cut from 778 to 484 a CI run: warm-up 8 to 1 cycle, an 8-cycle wake reference, a ramp over the 14 transitions at each end, the untrimmed figure from the committed tester histogram, a 200 ps print step | the README's cost table; `tests/test_cost.py` fails above 500 cycles or a run over 70 | cycle bars met (487.5 cycles, longest run 68.0); CI took 69 minutes on 8 cores and the 2-core estimate, about 240 minutes, misses 100 (README, Cost; clean-clone run of 651ac0a); a looser step control (trtol 7) halves a cycle's time points but breaks the encoder's co-simulation (`docs/notes/converter-step-control.md`) |
+| D8 | the converter's numerics were not shown converged | a tt `adc` run at reltol 1e-4, outside CI (`make converged`); the converter decks keep ngspice's default abstol, vntol and trtol (7) now that the encoder is replayed after the analog run instead of co-simulated in it (`docs/notes/converter-step-control.md`) | the recorded pair of runs | closed: at reltol 1e-4 the `adc` bench at tt gives the same 64 codes as at 1e-3, SNDR 36.716 dB both, power 10.928 against 10.933 mW, VDDD droop 20.65 against 21.21 mV (`make converged` on 28a5cc6, 24.7 s a cycle, against the clean-clone CI run of 28a5cc6); the change is 0.000 dB against 0.3, so the options stay. The same held on c598b00's circuit at trtol 1 with the co-simulated encoder |
+| D9 | CI did not fit a smaller machine | whole-converter cycles cut from 778 to 490.5 a CI run (warm-up 8 to 1 cycle, an 8-cycle wake reference, a ramp over the 14 transitions at each end, the untrimmed figure from the committed tester histogram, a 200 ps print step); the encoder replayed on the saved latch lines so that ngspice keeps trtol 7; cheaper `slice`, `th`, `ladder` and `array_ends` benches | the README's cost table; `tests/test_cost.py` fails above 500 cycles or a run over 70 | met: 490.5 cycles, longest run 68.0; about 11 s a converter cycle against 40; CI took 22 minutes on 8 cores and about 180 CPU-minutes, about 92 minutes on 2 cores against 100 (README, Cost; clean-clone run of 28a5cc6) |
 | D10 | smaller faults | each mended in place: dummy latches clocked with the rest; the ladder bench divides each string's path voltage by its own current; HD3 from a coherent 64-sample record; the README's block table; missed budgets as rows; the pd bench counts each source's delivered current once; the wake bench releases PD a third of a period after a rising edge; T<k> and CLKD carry the encoder's input load and the bridges read 30-70 % of VDDD as unknown; one review document | `cir/cieflax_adc.sp` (generated), benches `ladder`, `th`, `pd`, `wake`; this file | each mended; the bridge's 30/70 % band had also caught the encoder clock and clocked the encoder twice a cycle, which read every converter record one sample early until the co-simulation wrapper took an unknown clock as 0 (`docs/notes/encoder-double-clock.md`); the `adc` bench now checks its record's phase |
 
 ## Crossings
