@@ -199,7 +199,7 @@ The counts come from `python3 -m cieflax.cost` (the benches' own constants).
 | seconds a cycle, eight and more side by side | 10.0 to 14.3 s (`adc` 10.0 to 11.8, `trim` 11.1 to 14.3, `wake` 12.5 to 13.1, its reference 17.3 to 22.9) | the converter benches of the clean-clone CI run of 28a5cc6 (`tools/cost_table.py`) |
 | the extracted array against the schematic's | 18.4 s a cycle extracted, 19.5 s with the array's schematic and wire loads | the `adc` bench at tt with the array extracted beside the eight `histogram` runs on the schematic array, run side by side, 2026-12-21 (at the decks' earlier abstol of 1 nA) |
 | CPU time of one CI run | about 180 minutes: converter benches 95 (`adc` 38, `trim` 31, `wake` 26), `pd` 28, block benches 56 (`th` 17, `latch_offset` 10, `bias` 9, `ladder` 7, `slice` 4, `latch` 3, `array_ends` 3, `ladder_mismatch` 3), the array's sign-off about 2 | the clean-clone CI run of 28a5cc6: each converter run's own seconds, each deck run's first to last file |
-| CI's wall time on 8 cores | 22 minutes (20:44 to 21:06), beside the `make converged` run | `bash .ci/run` on a clean clone of 28a5cc6, 2026-12-21 |
+| CI's wall time on 8 cores | 22 minutes (20:44 to 21:06) beside the `make converged` run; 20 minutes for ae496a5 (21:14 to 21:34) with nothing beside it, every figure the same and 159 CPU-minutes | `bash .ci/run` on clean clones of 28a5cc6 and ae496a5, 2026-12-21 |
 | estimate for 2 cores | about 92 minutes, against 100 | the CPU time above over two cores, with the tests and the array's sign-off: a run alone costs what it costs among eight, so the CPU time scales as it stands |
 
 Before this round a cycle cost about 40 s and a CI run about 490 CPU-minutes (69 minutes on 8 cores):

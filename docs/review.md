@@ -45,7 +45,9 @@ with wcs resistors and capacitors, ss MOS with bcs). Run by `make crossings` out
 circuit, 2026-12-21; the bias bench again on the circuit with the release compensation of
 `docs/notes/bias-vbp-release.md`, which leaves every other bench's operating point as it was. The
 preamp, bias and latch benches run the schematic; slice and latch the extracted seven-unit slice; th,
-bias and array_ends the schematic array with its extraction's wire loads. The table below is written by
+bias and array_ends the schematic array with its extraction's wire loads and 15.5 um end links (since
+then the bias and array_ends benches run the array extracted, with 18.2 um end links; the crossings
+were not run again on that circuit). The table below is written by
 `tools/crossings_table.py` from the runs' outputs; "(missed)" marks a figure outside its row's bound.
 
 | bench | row | slow_cold_high | fast_hot_low | ff_passives_wcs | ss_passives_bcs | bound |
