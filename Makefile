@@ -6,7 +6,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES = numpy scipy matplotlib pytest
 GENERATED = cir/preamp_array.sp cir/preamp_array_wl.sp cir/ladder.sp cir/cieflax_adc.sp cir/preamp_slice7.sp
 
-.PHONY: all deps netlists layout demo steps check test signoff pending clean trim converged seeds vcmo crossings
+.PHONY: all deps netlists layout demo steps check test signoff pending clean trim converged seeds vcmo crossings datasheet-plots
 
 all: netlists cosim layout
 
@@ -73,10 +73,22 @@ vcmo: deps all
 	CIEFLAX_CM_OFFSET=0.01 $(SIGNOFF) sim signoff/cieflax.toml trim --corner tt | tee build/vcmo_plus10.txt
 	CIEFLAX_CM_OFFSET=-0.01 $(SIGNOFF) sim signoff/cieflax.toml trim --corner tt | tee build/vcmo_minus10.txt
 
-# outside CI: the adc bench at tt with three fixed mismatch seeds, the transistor reference for the model
+# outside CI: the adc bench at tt with three fixed mismatch samples, and the model on the same samples of the
+# converter's own netlist; signoff sim exits 1 for the rows that a sample run leaves without a figure
 seeds: deps all
 	mkdir -p build
-	$(SIGNOFF) sim signoff/cieflax.toml adc --corner tt --samples 3 | tee build/seeds.txt
+	$(SIGNOFF) sim signoff/cieflax.toml adc --corner tt --samples 3 > build/seeds.txt 2>&1 & \
+	$(SIGNOFF) sim signoff/cieflax.toml model_seed --corner tt --samples 3 > build/model_seeds.txt 2>&1; \
+	wait; cat build/seeds.txt build/model_seeds.txt
+
+# outside CI: the datasheet's curves from the model and wake benches at tt, and the drawn array
+datasheet-plots: deps all
+	$(SIGNOFF) sim signoff/cieflax.toml model --corner tt
+	$(SIGNOFF) sim signoff/cieflax.toml wake --corner tt
+	$(PYTHON) tools/datasheet_plots.py --model build/signoff/cieflax.sim.model/spec/model/tt \
+	  --wake build/signoff/cieflax.sim.wake/spec/wake/tt --out docs
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/plot.py -rd gds=build/layout/preamp_array.gds \
+	  -rd png=docs/preamp_array_layout.png -rd width=1400 -rd height=240
 
 # trim-step table of the production trim procedure, from the ladder bench at tt
 steps: deps netlists

@@ -34,6 +34,9 @@ def main():
     words = testbench.codes(record, rising)
     settled = settling.settled_code(testbench.codes(reference, reference_rising))
     seconds = settling.settling_time(times, words, times, [settled] * len(times), release)
+    lines = ["time_ns,code,settled"] + [f"{(when - release) * 1e9:.3f},{word:.0f},{settled:.0f}"
+                                       for when, word in zip(times, words)]
+    (corner["folder"] / "wake_codes.csv").write_text("\n".join(lines) + "\n")
     print(f"* schematic, the preamp array extracted; release at {release * 1e9:.1f} ns, input {LEVEL} V differential, settled code {settled:.0f} "
           f"from a {REFERENCE_CYCLES}-cycle run that never enters power-down")
     print(f"settle_ns = {seconds * 1e9:.3f}")

@@ -18,21 +18,25 @@ def _bench(name):
     return module
 
 
+def pd_cycles(deck):
+    """clock cycles that the power-down deck simulates, from its 'tran STEP STOPn' line"""
+    stops = re.findall(r"(?m)^tran\s+\S+\s+([\d.]+)n\s*$", deck)
+    if len(stops) != 1:
+        raise ValueError("benches/pd.sp: not one 'tran STEP STOPn' line")
+    return float(stops[0]) * 1e-9 / testbench.PERIOD
+
+
 def runs_per_corner():
     """simulated cycles of each whole-converter run that one corner of each bench makes"""
     adc, trim, wake = _bench("adc"), _bench("trim"), _bench("wake")
     trim_samples = transitions.end_regions(trim.TRANSITIONS_EACH, trim.STEPS).size
-    deck = (testbench.ROOT / "benches/pd.sp").read_text()
-    stop = re.search(r"(?m)^tran\s+\S+\s+([\d.]+)n\s*$", deck)
-    if not stop:
-        raise ValueError("benches/pd.sp: no 'tran STEP STOPn' line")
     return {
         "adc": [testbench.Run(cycles=adc.WARM_UP + adc.SAMPLES + testbench.LATENCY, input_source="").simulated_cycles()],
         "trim": [testbench.Run(cycles=trim.WARM_UP + trim_samples + testbench.LATENCY, input_source="").simulated_cycles()],
         "wake": [testbench.Run(cycles=int(wake.ASLEEP / testbench.PERIOD) + wake.AWAKE_CYCLES + testbench.LATENCY,
                                input_source="").simulated_cycles(),
                  testbench.Run(cycles=wake.REFERENCE_CYCLES, input_source="").simulated_cycles()],
-        "pd": [float(stop.group(1)) * 1e-9 / testbench.PERIOD],
+        "pd": [pd_cycles((testbench.ROOT / "benches/pd.sp").read_text())],
     }
 
 

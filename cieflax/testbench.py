@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -28,10 +29,14 @@ VCMO_LOAD = 1e-12
 IBIAS = 5e-6
 SUPPLIES = ("vdda", "vddd", "vrefp", "vrefn", "vbias")
 LINES = " ".join(f"t{k}" for k in range(1, 64))
-# the encoder's planned power at 1.2 V and 200 MS/s, until the flow reports its own
-ENCODER_MW = 1.0
+# the encoder's power at 1.2 V and 200 MS/s and its leakage, from the routed encoder (make encoder-power)
+ENCODER_POWER = ROOT / "rtl/encoder_power.toml"
 ENCODER_VOLTS = 1.2
-ENCODER_PULSE = 400e-12
+# the routed encoder's registers switch at the edge and its logic settles over about a nanosecond at tt
+# (its slowest path is about 3 ns at slow), so its charge is drawn as a triangle 1 ns wide; with 400 ps
+# and the routed encoder's charge, peaks of 35 mA, the adc run at tt stalled once at trtol 7
+# (docs/notes/converter-step-control.md)
+ENCODER_PULSE = 1e-9
 # the encoder's reset pin rises here, before the first clock edge
 RESET_RELEASE = 1.05e-9
 # truncation-error tolerance: ngspice's default 7, and 1 for a run that stalls at 7 (a step that ends in
@@ -66,7 +71,8 @@ def environment():
     try:
         return {"vdd": float(os.environ["SIGNOFF_VDD"]), "vddd": float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"])),
                 "header": Path(os.environ["SIGNOFF_HEADER"]), "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-                "folder": Path(os.environ["SIGNOFF_DIR"]), "name": os.environ.get("SIGNOFF_CORNER", "")}
+                "folder": Path(os.environ["SIGNOFF_DIR"]), "name": os.environ.get("SIGNOFF_CORNER", ""),
+                "temperature": float(os.environ.get("SIGNOFF_TEMP", "27"))}
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
 
@@ -112,13 +118,29 @@ def common_mode_offset():
     return value
 
 
-def encoder_charge(vddd):
-    """charge (C) that the encoder's planned power draws from vddd in one cycle, scaled as C V"""
-    return ENCODER_MW * 1e-3 / (ENCODER_VOLTS * ENCODER_VOLTS / PERIOD) * vddd
+def encoder_power(path=ENCODER_POWER):
+    """the routed encoder's figures: power_mw at 200 MS/s and typical, and its leakage at 85 C"""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{path}: {error}") from None
+    keys = ("power_mw", "leakage_tt_ua", "leakage_slow_ua", "leakage_fast_ua", "leakage_fast_vddd_1p08_ua")
+    for key in keys:
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value >= 0:
+            raise ValueError(f"{path}: {key} must be a number of at least 0, not {value!r}")
+    return {key: float(table[key]) for key in keys}
+
+
+def encoder_charge(vddd, milliwatts=None):
+    """charge (C) that the encoder's power at 1.2 V draws from vddd in one cycle, scaled as C V"""
+    milliwatts = encoder_power()["power_mw"] if milliwatts is None else milliwatts
+    return milliwatts * 1e-3 / (ENCODER_VOLTS * ENCODER_VOLTS / PERIOD) * vddd
 
 
 def encoder_pwl(rising, vddd):
-    """triangles of the encoder's charge, starting 100 ps after each rising edge and 400 ps wide"""
+    """triangles of the encoder's charge, starting 100 ps after each rising edge, ENCODER_PULSE wide"""
     peak = 2 * encoder_charge(vddd) / ENCODER_PULSE
     points = [(0.0, 0.0)]
     for edge in rising:

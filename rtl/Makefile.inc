@@ -16,3 +16,10 @@ cosim: build/cosim/replay.vvp
 build/cosim/replay.vvp: $(REPLAY_SOURCES)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s encoder_replay -o $@ $(REPLAY_SOURCES)
+
+# the encoder through the stock OpenROAD flow outside the sign-off: its power, leakage and cell count for
+# the converter benches, in the committed rtl/encoder_power.toml
+.PHONY: encoder-power
+encoder-power:
+	rm -rf build/flow
+	$(PYTHON) benches/flow.py --run-dir build/flow --write rtl/encoder_power.toml

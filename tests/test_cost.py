@@ -1,3 +1,5 @@
+import pytest
+
 from cieflax import cost
 
 
@@ -20,3 +22,14 @@ def test_settings_multiply():
     row = {"at": {"temp": [85, -40], "vdd": 1.08}}
     assert cost._settings(row) == [(("temp", "85"), ("vdd", "1.08")), (("temp", "-40"), ("vdd", "1.08"))]
     assert cost._settings({}) == [()]
+
+
+def test_pd_cycles_from_the_tran_line():
+    assert cost.pd_cycles("* deck\n.control\ntran 100p 12n\n.endc\n") == pytest.approx(2.4)
+    assert cost.pd_cycles("tran 50p 25n\n") == pytest.approx(5.0)
+
+
+def test_pd_cycles_refuse_a_missing_or_garbled_tran_line():
+    for deck in ("op\n", "tran 100p 12u\n", "tran 100p\n", "tran 100p 12n\ntran 100p 20n\n"):
+        with pytest.raises(ValueError):
+            cost.pd_cycles(deck)

@@ -153,3 +153,22 @@ def test_a_run_that_passes_is_run_once(tmp_path, monkeypatch):
     monkeypatch.setattr(testbench.replay, "output_codes", lambda *args: np.zeros(3, dtype=int))
     testbench.simulate(testbench.Run(cycles=2, input_source="dc 0"), corner_in(tmp_path))
     assert fake.decks == [7]
+
+
+def test_encoder_power_is_read_from_the_routed_encoder(tmp_path):
+    good = tmp_path / "power.toml"
+    good.write_text("power_mw = 1.2\nleakage_tt_ua = 0.5\nleakage_slow_ua = 0.1\nleakage_fast_ua = 4.0\n"
+                    "leakage_fast_vddd_1p08_ua = 3.0\n")
+    assert testbench.encoder_power(good)["leakage_fast_ua"] == 4.0
+    # 1.2 mW at 1.2 V and 200 MS/s is 5 pC a cycle; at 1.08 V the charge scales with the supply
+    assert testbench.encoder_charge(1.2, 1.2) == pytest.approx(5e-12)
+    assert testbench.encoder_charge(1.08, 1.2) == pytest.approx(4.5e-12)
+    for text in ("power_mw = 1.2\n", "power_mw = -1\nleakage_tt_ua = 0\nleakage_slow_ua = 0\nleakage_fast_ua = 0\n"
+                 "leakage_fast_vddd_1p08_ua = 0\n", "power_mw = [\n"):
+        bad = tmp_path / "bad.toml"
+        bad.write_text(text)
+        with pytest.raises(ValueError):
+            testbench.encoder_power(bad)
+    with pytest.raises(ValueError):
+        testbench.encoder_power(tmp_path / "missing.toml")
+    assert testbench.encoder_power()["power_mw"] > 0

@@ -29,7 +29,7 @@ RTL in Icarus on the words those lines held at each rising edge of CLKD, read wi
 (0 below 30 % of VDDD, 1 above 70 %, x between; the clock rising at 70 %); `cieflax/replay.py` with
 `benches/encoder_replay.sv`, tested by `tests/test_replay.py`. With no XSPICE device in the deck,
 ngspice keeps trtol 7. `cieflax_adc`, the macro as delivered, is now that core plus the co-simulated
-encoder, and the `pd` bench still runs it so.
+encoder; the `pd` bench ran it so until it too took the core (`pd-bench-cost.md`).
 
 | run (tt, schematic, 2026-12-21) | co-simulated encoder (landed deck) | encoder replayed |
 |---|---|---|
@@ -75,3 +75,10 @@ still stalls, `simulate` runs it again from the start at trtol 1, prints a "* st
 time, and keeps the stalled log (`tests/test_testbench.py`); a run that stalls at trtol 1 too fails
 the bench. A retried run costs its cycles twice over, which `cieflax/cost.py` does not count: the
 README's cost table names the retries of the CI run.
+
+With the routed encoder's charge in place of the 1 mW estimate (1.69 mW, drawn as 400 ps triangles of
+35 mA peak), the `adc` bench at tt stalled at 93.6 ns at trtol 7, at the package node of VDDA
+(`signoff sim signoff/cieflax.toml adc --corner tt` on the working tree, 2026-12-22), and ran through
+at trtol 1. The charge is now drawn as triangles 1 ns wide, closer to the time over which the routed
+encoder's logic switches (its slowest path is about 3 ns at slow); whether that alone keeps the
+converter runs from stalling was not shown before the CI run, which the README's cost table reports.
