@@ -5,8 +5,8 @@ The converter's own netlist is simulated with the sample's draws, instantiated e
 instantiates it, so that every device takes the same draw: a dc sweep of the hold lines with the clock
 high gives each node's threshold and gain, and evaluations with every preamp output held give each
 latch's offset by successive approximation. The model then runs on the `adc` bench's record with those
-thresholds, its track-and-hold and reference kick from its own blocks at this corner (their devices drawn
-afresh, not the converter's), and the trim codes that the converter benches apply."""
+thresholds, its track-and-hold and reference kick from its own blocks at this corner, run without
+mismatch as in the model bench, and the trim codes that the converter benches apply."""
 
 import os
 import re
@@ -121,7 +121,11 @@ def main():
     if "_mismatch" not in corner["header"].read_text():
         raise SystemExit("this bench compares mismatch samples: run it with --samples")
     top, bottom = trimcodes.read()
-    parameters, report, _ = characterize.measure(corner)
+    # the model's own blocks run nominal, as in the model bench: a perturbed copy beside a nominal one
+    # only measures a sensitivity when neither carries draws of its own
+    nominal = corner["folder"] / "header_nominal.spice"
+    nominal.write_text(re.sub(r"(?m)^(\.lib\s+\S+\s+\S+)_mismatch\s*$", r"\1", corner["header"].read_text()))
+    parameters, report, _ = characterize.measure(dict(corner, header=nominal))
     levels, gains, checks = thresholds(corner, top, bottom)
     offsets = latch_offsets(corner, top, bottom, report["node_level_v"])
     line_thresholds = levels + offsets / gains + model.kick_shift(parameters)
