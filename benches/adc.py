@@ -54,7 +54,7 @@ def main():
 
 def agreement(corner, transistor_db, edges, top, bottom):
     """the model on the transistors' record: no mismatch, the ladder at the applied trim codes"""
-    parameters, report, _ = characterize.measure(corner)
+    parameters, report, _ = characterize.measure(corner, mismatch=False)
     taps = blocks.ladder_taps(corner, top, bottom)
     levels = model.thresholds(parameters, (taps["rp"] - taps["rn"])[None, :])[0]
     frequency = SIGNAL_BIN / SAMPLES / testbench.PERIOD

@@ -4,8 +4,8 @@ SNDR at the same sample (outside CI: `make seeds`).
 The converter's own netlist is simulated with the sample's draws, instantiated exactly as the `adc` bench
 instantiates it, so that every device takes the same draw: a dc sweep of the hold lines with the clock
 high gives each node's threshold and gain, and evaluations with every preamp output held give each
-latch's offset by successive approximation. The model then runs on the `adc` bench's record with those
-thresholds, its track-and-hold and reference kick from its own blocks at this corner, run without
+latch's offset from a staircase of held differences, one step a cycle. The model then runs on the `adc`
+bench's record with those thresholds, its track-and-hold and reference kick from its own blocks at this corner, run without
 mismatch as in the model bench, and the trim codes that the converter benches apply."""
 
 import os
@@ -19,8 +19,8 @@ from cieflax import blocks, characterize, model, records, spectrum, testbench, t
 
 SWEEP = 0.45
 SWEEP_STEP = 2.5e-3
-LATCH_SPAN = 30e-3
-LATCH_STEPS = 10
+LATCH_SPAN = 24e-3
+LATCH_STEP = 1e-3
 # the adc bench's record
 WARM_UP, SAMPLES, SIGNAL_BIN, AMPLITUDE = 1, 64, 31, 0.377
 CONTROL = re.compile(r"(?s)\.control.*?\.endc")
@@ -72,33 +72,46 @@ echo "check_vbn = $&v(xadc.vbn)"
 
 
 def latch_offsets(corner, top, bottom, level):
-    """each latch's offset (V at its input) with every preamp output held about its own level, by
-    successive approximation over evaluations from a settled reset"""
-    text, _ = converter_deck(corner, "seed_latches", top, bottom)
-    vddd = corner["vddd"]
-    clock = f"pwl(0 {vddd} 1n {vddd} 1.05n 0)"
-    text = re.sub(r"(?m)^vclk clk_s 0 pwl\(.*\)$", f"vclk clk_s 0 {clock}", text)
-    forcing = [f"vop{k} xadc.outp{k} 0 {level}\nvon{k} xadc.outn{k} 0 {level}" for k in range(65)]
-    steps = [f"let lo{k} = {-LATCH_SPAN}\nlet hi{k} = {LATCH_SPAN}" for k in range(1, 64)]
-    body = []
-    for step in range(LATCH_STEPS):
-        for k in range(1, 64):
-            body.append(f"let mid{k} = (lo{k} + hi{k}) / 2\nalter vop{k} dc = {level} + mid{k} / 2\n"
-                        f"alter von{k} dc = {level} - mid{k} / 2")
-        body.append("tran 20p 2.4n\nlet half = v(vddd)[0] / 2")
-        for k in range(1, 64):
-            body.append(f"let line = v(t{k})[length(v(t{k})) - 1]\nif line gt half\n  let hi{k} = mid{k}\n"
-                        f"else\n  let lo{k} = mid{k}\nend")
-    echoes = "\n".join(f"let offset{k} = (lo{k} + hi{k}) / 2\necho \"offset{k} = $&offset{k}\"" for k in range(1, 64))
-    control = "\n".join(forcing) + "\n.control\nsave " + " ".join(f"v(t{k})" for k in range(1, 64)) + " v(vddd)\n" \
-        + "\n".join(steps) + "\n" + "\n".join(body) + "\n" + echoes + "\n.endc"
+    """each latch's offset (V at its input), with every preamp output held about its own level and the
+    held difference stepped up by LATCH_STEP each cycle, from one operating point: the offset lies
+    midway between the last step a latch decided low and the first it decided high"""
+    steps = np.arange(-LATCH_SPAN, LATCH_SPAN + LATCH_STEP / 2, LATCH_STEP)
+    text, rising = converter_deck(corner, "seed_latches", top, bottom, cycles=steps.size)
+    edges = testbench.FIRST_EDGE + testbench.PERIOD * np.arange(steps.size + 1)
+    # each level is set in the reset half-cycle before its evaluation
+    wave = [(0.0, steps[0])]
+    for n, value in enumerate(steps[1:], start=1):
+        change = edges[n] + 0.5e-9
+        wave += [(change, steps[n - 1]), (change + 50e-12, value)]
+    clock = testbench.clock_pwl(edges, edges + testbench.PERIOD / 2, corner["vddd"])
+    text = re.sub(r"(?m)^vclk clk_s 0 pwl\(.*\)$", f"vclk clk_s 0 pwl({clock})", text)
+    forcing = [f"vstep step 0 pwl({testbench.pwl(wave)})"]
+    for k in range(65):
+        forcing.append(f"bop{k} xadc.outp{k} 0 v = {level} + 0.5 * v(step)")
+        forcing.append(f"bon{k} xadc.outn{k} 0 v = {level} - 0.5 * v(step)")
+    lines = " ".join(f"t{k}" for k in range(1, 64))
+    control = "\n".join(forcing) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+save {lines} v(step)
+tran 200p {edges[-1] + 0.2e-9:.6e}
+wrdata decisions.txt {lines} v(step)
+.endc"""
     text = CONTROL.sub(lambda _: control, text)
     folder = corner["folder"] / "seed"
-    found = run_deck(folder, "seed_latches", text, [f"offset{k}" for k in range(1, 64)])
-    offsets = np.array([found[f"offset{k}"] for k in range(1, 64)])
-    if np.any(np.abs(offsets) > 0.98 * LATCH_SPAN):
-        raise SystemExit(f"a latch offset reaches the search's end, {LATCH_SPAN * 1e3:.0f} mV")
-    return offsets
+    run_deck(folder, "seed_latches", text, [])
+    record = records.read_wrdata(folder / "decisions.txt")
+    # a cycle's decision is held by the sr latch until the next evaluation: read it at the next rising edge
+    reads = edges[1:] - 0.1e-9
+    offsets = []
+    for k in range(1, 64):
+        high = np.interp(reads, record["time"], record[f"t{k}"]) > corner["vddd"] / 2
+        if high[0] or not high[-1]:
+            raise SystemExit(f"latch {k} does not flip within +-{LATCH_SPAN * 1e3:.0f} mV")
+        first = int(np.argmax(high))
+        offsets.append((steps[first - 1] + steps[first]) / 2)
+    return np.array(offsets)
 
 
 def run_deck(folder, name, text, wanted):
@@ -125,7 +138,7 @@ def main():
     # only measures a sensitivity when neither carries draws of its own
     nominal = corner["folder"] / "header_nominal.spice"
     nominal.write_text(re.sub(r"(?m)^(\.lib\s+\S+\s+\S+)_mismatch\s*$", r"\1", corner["header"].read_text()))
-    parameters, report, _ = characterize.measure(dict(corner, header=nominal))
+    parameters, report, _ = characterize.measure(dict(corner, header=nominal), mismatch=False)
     levels, gains, checks = thresholds(corner, top, bottom)
     offsets = latch_offsets(corner, top, bottom, report["node_level_v"])
     line_thresholds = levels + offsets / gains + model.kick_shift(parameters)

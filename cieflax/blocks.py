@@ -370,7 +370,7 @@ echo "node_cap = $&cap"
 
 # ---- latch
 
-def latch_offset(corner, netlist_text, vocm, source_ohms, node_cap, wire_cap, kit):
+def latch_offset(corner, netlist_text, vocm, source_ohms, node_cap, wire_cap, kit, sensitivities=True):
     """input-referred offset sensitivity of the latch to each device's mismatch, from the differential
     response of perturbed copies early in regeneration, where it is still near linear in the perturbation;
     each perturbation is taken both ways and the difference kept, so that even-order terms cancel.
@@ -378,10 +378,11 @@ def latch_offset(corner, netlist_text, vocm, source_ohms, node_cap, wire_cap, ki
     Every copy starts from a settled reset and sees the same clock from the real clock generator; its
     inputs are held at the preamp's output level through the averaging network's driving-point
     resistance and the node's capacitance. Reference copies carry +-1 and +-2 mV of input and no
-    perturbation, and one carries 20 mV, a neighbour that decides at once."""
+    perturbation, and one carries 20 mV, a neighbour that decides at once. Without sensitivities only the
+    reference copies run, for the decision time and the kick."""
     latch = subcircuit(netlist_text, "latch")
     copies, entries = [], []
-    for device, kind, width, length in devices(latch):
+    for device, kind, width, length in (devices(latch) if sensitivities else []):
         for what in ("vth", "w", "l"):
             step = VTH_STEP if what == "vth" else SIZE_STEP
             for sign in (1, -1):
@@ -466,6 +467,8 @@ echo "kick = $&kick"
         offset_per_step = -1e-3 * found[f"d{index}"] / found["dref"]
         sigma = mos_sigmas(kind, width, length, kit)[what]
         shares.append((device, what, offset_per_step / step, offset_per_step / step * sigma))
+    if sensitivities and not shares:
+        raise RuntimeError("the latch has no devices to perturb")
     return {"shares": shares, "sigma": float(np.sqrt(sum(share[3] ** 2 for share in shares))),
             "tstar": found["tstar"] - found["clkl_rise"], "decision": found["tdecide"] - found["clkl_rise"],
             "kick": found["kick"], "linearity": ratio}
@@ -514,7 +517,7 @@ def array_with_couplings(array_text, couplings, name):
     return "\n".join(out)
 
 
-def track_and_hold(corner, netlist_text, array_text, vcmo, amplitude, frequency, samples=14):
+def track_and_hold(corner, netlist_text, array_text, vcmo, amplitude, frequency, samples=10):
     """held differential of the t/h on the preamp array (its schematic with the extraction's couplings on
     the hold lines), with the real clock generator, bias and ladder (mid codes, the converter's reference
     sources and decoupling): two dc levels, then a sine.

@@ -56,8 +56,10 @@ def fit_kick(result, static):
     return coefficients[0], coefficients[1], coefficients[2], residual
 
 
-def measure(corner, count_trace=print):
-    """Parameters of the model at this corner, and a report of what was measured"""
+def measure(corner, mismatch=True):
+    """Parameters of the model at this corner, and a report of what was measured; without mismatch the
+    latch block runs its reference copies alone, for the kick and the decision time, and the latch's
+    sigma is zero"""
     netlist = corner["netlist"].read_text()
     kit = blocks.kit_mismatch(os.environ.get("PDK_ROOT", "/opt/pdk"))
     report = {}
@@ -87,7 +89,7 @@ def measure(corner, count_trace=print):
     z = model.impedance(array)
 
     # latch on the node as the network drives it
-    latch = blocks.latch_offset(corner, netlist, unit["vocm"], z[32, 32], node_cap, WIRE, kit)
+    latch = blocks.latch_offset(corner, netlist, unit["vocm"], z[32, 32], node_cap, WIRE, kit, sensitivities=mismatch)
 
     # track-and-hold on the array
     hold_result = blocks.track_and_hold(corner, netlist, ARRAY.read_text(), taps["vcmo"], AMPLITUDE, FREQUENCY)

@@ -35,7 +35,8 @@ the transistors alone and then the same RTL on the latch lines they saved (`cief
 | `clkgen` | `cir/clkgen.sp` | PHI_TRK and the equalizer from a sampling path on VDDA; CLKL and CLKD on VDDD; all stopped in power-down |
 | `levelshift` | `cir/levelshift.sp` | VDDD to VDDA level shifter for PD and the twelve TRIM bits |
 | `cieflax_core`, `cieflax_adc` | `cir/cieflax_adc.sp` (generated) | the core: every block up to the latch lines T<63:1> and the encoder clock CLKD, with on-chip decoupling (400 pF on VDDD, 300 pF on VDDA, half of each damped); the macro: the core and the co-simulated encoder |
-| encoder | `rtl/encoder.sv` | registered thermometer, 3-input majority bubble correction, one-hot, Gray ROM, binary register |
+| encoder | `rtl/encoder.sv` | registered thermometer, 3-input majority bubble correction, one-hot, Gray ROM, binary register; routed by the stock OpenROAD flow with sg13g2_stdcell (`flow/encoder/`, `benches/flow.py`) |
+| model | `cieflax/model.py`, `cieflax/blocks.py`, `cieflax/characterize.py` | the converter's behavioural model and the block simulations that give its parameters at each corner (Model, below) |
 
 The generated netlists are written by `tools/netlists.py` (`make netlists`); edit the generator, not them.
 
