@@ -57,25 +57,35 @@ The generated netlists are written by `tools/netlists.py` (`make netlists`); edi
 
 ## Results
 
-All figures below come from the schematic, with the seven-unit slice and the 65-unit preamp array
-simulated extracted (capacitance only) wherever a bench holds them, except the T/H bench, which takes
-the array's schematic with its extraction's wire loads (690 fF on each hold line); the trim codes are
-39 and 22 from the tester histogram. They are from the clean-clone CI run of 28a5cc6 (`bash .ci/run`,
-2026-12-21, 22 minutes on 8 cores beside the `make converged` run), whose verdicts were SIGNOFF OPEN
-for `cieflax` (every failure on the pending list) and SIGNOFF PASS for `preamp_array`, with 277 tests
-passed and 2 listed misses. `signoff/pending` lists every row not met, with its figure and reason.
+Figures come from the schematic, with the seven-unit slice and the 65-unit preamp array simulated
+extracted (capacitance only) wherever a bench holds them, except the T/H bench, which takes the array's
+schematic with its extraction's wire loads; the model rows come from the model, whose block simulations
+take the array's network and hold-line couplings from its extraction; the encoder rows from its RTL and
+the routed encoder. The trim codes are 39 and 22 from the tester histogram. Every figure is from the
+clean-clone CI run of 44ebf4f (`bash .ci/run`, 2026-12-22), whose verdicts were SIGNOFF OPEN for
+`cieflax` (every failure on the pending list; the three planted faults caught) and SIGNOFF PASS for
+`preamp_array`, with 385 tests passed and 2 listed misses. `signoff/pending` lists every row not met,
+with its figure and reason; `docs/datasheet.md` gives the same figures for a user of the macro.
 
 | row | limit | tt | slow | fast | run | status |
 |---|---|---|---|---|---|---|
+| sndr_model (model.sndr_db, 5th percentile of 500) | >= 31.9 dB | 36.30 | 34.22 | 36.22 | model | met |
+| sndr_250_model | >= 31.9 dB | 36.28 | 34.02 | 36.19 | model | stretch |
+| dnl_model, inl_model (95 % of instances) | <= 0.7, <= 0.75 LSB | 0.409, 0.442 | 0.420, 0.572 | 0.509, 0.473 | model | met |
+| model_agreement (adc.agree_db) | <= 2 dB | 0.148 (model 36.86 dB) | | | adc | met |
+| model_averaging (model.averaged_sigma_mv, own row) | <= 1.5 mV | 1.23 | 1.23 | 1.25 | model | met |
 | function_tt, function (adc.sndr_db) | >= 31.9 dB | 36.72 | 34.90 | 36.87 | adc | met |
-| power (adc.power_mw) | <= 12 mW | 10.93 (9.93 transistors, 1.0 encoder estimate) | | | adc | met |
+| power (adc.power_mw) | <= 12 mW | 11.63 (9.94 transistors, 1.69 routed encoder) | | | adc | met |
 | offset_trimmed (trim.offset_lsb) | <= 0.5 LSB | 0.009 | 0.257 | 0.184 | trim | met |
 | fullscale_trimmed (trim.fullscale_lsb) | <= 0.5 LSB | 0.076 | 0.245 | 0.035 | trim | met |
 | offset_untrimmed, fullscale_untrimmed | printed | 0.996, 0.182 | | | untrim, from the tester histogram | stretch |
 | preamp_offset_sigma (slice.offset_mv) | <= 1.5 mV | 1.15 | 1.15 | 1.16 | slice, extracted slice, 60 seeds | met |
 | wake_up (wake.settle_ns) | <= 100 ns | 20.8 | 25.8 | 20.8 | wake | met |
-| pd_current (pd.current_ua, 85 C) | <= 20 uA | 10.8 | 9.7 | 15.3 | pd | met |
-| pd_split_supply | <= 20 uA | | | 14.9 (VDDD 1.08 V) | pd | met |
+| pd_current (pd.current_ua, 85 C) | <= 20 uA | 10.49 (9.91 + 0.58 encoder) | 8.87 (8.81 + 0.06) | 18.38 (14.42 + 3.96) | pd | met |
+| pd_split_supply | <= 20 uA | | | 17.30 (14.08 + 3.22; VDDD 1.08 V) | pd | met |
+| encoder_bench, encoder_reset | 0, 0 | 0 of 15044 vectors, 0 unknown bits in 16 samples | | | logic | met |
+| encoder_route, setup, hold, period, derate | 0; >= 0; >= 0; <= 5 ns; >= 5 % | 0; 0.718 ns (slow); 0.126 ns (fast); 4.0 ns; 5 % | | | flow | met |
+| encoder_cells, encoder_power (own rows) | <= 600, <= 1 mW | 469, 1.69 mW | | | flow | cells met, power pending |
 | preamp_gain, preamp_saturation | >= 3.5, >= 0 mV | 4.62, 129 | 4.73, 91 | 4.37, 174 | preamp | met |
 | preamp_low_supply | >= 0 mV | | | -31.9 (1.08 V) | preamp | pending |
 | preamp_rout (preamp.rout_over_ravg) | >= 10 | 5.51 | 7.20 | 4.68 | preamp | pending |
@@ -86,31 +96,80 @@ passed and 2 listed misses. `signoff/pending` lists every row not met, with its 
 | latch rows | see `signoff/pending` | decision 291 ps, margin -59 ps, offset sigma 5.50 mV | 576 ps, -38 ps, 4.22 mV | 185 ps, -103 ps, 7.62 mV | latch and latch_offset (8 seeds) | pending but for kickback, settle and correctness |
 | clock_track_delay | 300 to 600 ps | 527 | 915 | 354 | clkgen | pending |
 | bias_recovery, vbn_time_constant | <= 20 ns, <= 5 ns | 17.6 ns, 4.40 ns | 31.7 ns, 4.62 ns | 22.3 ns, 4.41 ns | bias | recovery pending at slow and fast |
-| model, encoder and flow rows | | not built | | | | pending |
 
-The `adc` bench at tt with three fixed mismatch seeds (`signoff sim signoff/cieflax.toml adc --corner tt
---samples 3` on fb717bf: an earlier circuit with the array as its schematic with wire loads, the encoder
-co-simulated and the trim codes 41 and 41; not run again on this one) gave:
+The power-down figures add the routed encoder's leakage at 85 C at each corner, which `make encoder-power`
+writes to `rtl/encoder_power.toml` from the kit's cell netlists in ngspice (the kit's Liberty has no
+85 C view); the `adc` bench draws the routed encoder's power at 200 MS/s from VDDD as a current, 1 ns
+triangles after each rising edge. Both figures are checked against a fresh flow run by the row
+`encoder_power_record` (0.007 %).
 
-| seed (signoff sample) | SNDR | SFDR |
-|---|---|---|
-| 0 | 35.15 dB | 40.1 dB |
-| 1 | 35.14 dB | 42.4 dB |
-| 2 | 34.36 dB | 40.3 dB |
+At reltol 1e-4 in place of 1e-3 (`make converged` on 28a5cc6, outside CI, with the 1.0 mW encoder
+estimate then in place, 24.7 s a cycle) the `adc` bench at tt gave the same 64 codes as the CI run of
+that commit, SNDR 36.716 dB, power 10.928 mW against 10.933 mW; it was not run again with the routed
+encoder's load, with which the CI run gives the same SNDR.
 
-At reltol 1e-4 in place of 1e-3 (`make converged` on 28a5cc6, this circuit and deck, outside CI, 24.7 s
-a cycle) the `adc` bench at tt gives the same 64 codes as the CI run, SNDR 36.716 dB, power 10.928 mW
-against 10.933 mW. The target ends with make's error because the `adc` bench prints no `agree_db`
-for the model row, which is not built.
-
-With the input common mode 10 mV above and below VCMO (`make vcmo`'s two runs at tt on fb717bf, the same
-earlier circuit; not run again on this one), the
-trimmed offset stays at -0.009 LSB and the full-scale error is -0.076 and +0.064 LSB, against -0.076
-LSB at VCMO.
+With the input common mode 10 mV above and below VCMO (`make vcmo`'s two runs at tt on fb717bf, an
+earlier circuit with the array as its schematic; not run again), the trimmed offset stayed at -0.009 LSB
+and the full-scale error was -0.076 and +0.064 LSB, against -0.076 LSB at VCMO.
 
 ![spectrum at tt](docs/spectrum_tt.png)
 
 The spectrum is drawn from the codes of the `adc` run at tt of the same CI run.
+
+## Model
+
+`cieflax/model.py` is the converter's behavioural model, written as its equations. Each threshold is
+the ladder tap (the strings' rppd segment mismatch, the trim path, the trim codes) plus the preamp
+units' input-referred offsets through the averaging network, solved as the nodal network it is with
+both end units and the links taken from the extraction, plus each latch's offset through the network's
+gain, less the kick that decided neighbours leave on its node. The track-and-hold tracks with one time
+constant over the measured track window and passes a cubic of the tracked value (gain, offset, HD3 and
+hold drift together); the units' kick into the ladder moves every reference by a quadratic in the held
+value's step (`docs/notes/model-reference-kick.md`). Clock jitter is 1 ps rms; the hold capacitors'
+kT/C and the preamps' and latches' noise from `.noise` are added at each decision, as an estimate:
+ngspice has no periodic noise analysis. Its parameters come from block simulations at the corner it runs
+(`cieflax/blocks.py`, `cieflax/characterize.py`), through the sign-off's header and netlist: the
+unit's transfer and its offset sensitivities to each device, the extracted array's network, the latch's
+offset sensitivities (`docs/notes/model-latch-sensitivity.md`) and kick, and the track-and-hold driving
+the array with the real ladder, bias and clock generator.
+
+The `model` bench then draws 500 fixed-seed mismatch instances, trims each by the production procedure
+(`cieflax/trim.py`) on a histogram at its own corner, and prints the SNDR's 5th percentile at 97 MHz on a
+4096-sample coherent record, the same at 250 MS/s, and the 95th percentile of DNL and INL. Its block
+parameters, from the same CI run:
+
+| parameter | tt | slow | fast |
+|---|---|---|---|
+| unit offset sigma, input-referred | 3.07 mV | 3.10 mV | 3.06 mV |
+| centre threshold sigma from the units, through the network (`model_averaging`) | 1.234 mV | 1.227 mV | 1.247 mV |
+| latch offset sigma at its input; referred to the converter's input | 4.45; 0.99 mV | 4.40; 0.98 mV | 5.39; 1.25 mV |
+| network gain at the centre node | 4.51 | 4.51 | 4.30 |
+| averaging links, end links (kohm) | 3.54, 4.75 | 3.85, 5.17 | 3.22, 4.32 |
+| noise at the input (estimate) | 119 uV | 102 uV | 138 uV |
+| T/H time constant, track window (ps) | 156, 1984 | 182, 1609 | 145, 2150 |
+
+The slow figures follow the track-and-hold block's fit: with 14 sine samples in that block (CI run of
+9002f47) the 5th percentile at slow was 35.37 dB; with the 10 it now takes, 34.22 dB, its median 34.99 dB
+against the transistors' 34.90 dB for the nominal converter at slow (fit residual 0.81 mV at slow, 0.31 at
+tt); tt and fast moved by 0.06 dB or less.
+
+The `adc` bench runs the model on its own 64-sample record at tt, without mismatch, from its blocks
+run without their mismatch copies, and prints `adc.agree_db`: 5 of the 64 codes differ, and the model's
+36.86 dB is 0.148 dB from the transistors' 36.72 dB, against 2 dB. On three mismatch samples of the converter's own netlist
+(`make seeds`, 2026-12-22, on 9002f47: the `adc` bench at tt and the `model_seed` bench, which reads the
+same samples' device parameters from the converter's netlist):
+
+| sample | transistors | model | model - transistors |
+|---|---|---|---|
+| 1 | 35.72 dB | 35.59 dB | -0.13 dB |
+| 2 | 35.45 dB | 36.24 dB | +0.79 dB |
+| 3 | 35.82 dB | 36.34 dB | +0.52 dB |
+
+None differs by more than 2 dB. The planted circuit fault `tests/faults/preamp_load_tenth.patch` (the unit's
+load resistors written 7.6 um long in place of 76 um, a slipped decimal point) drops the unit's gain to
+about 0.7 and raises the model's averaged sigma at tt to 2.02 mV, which the row `model_averaging` catches;
+its DNL p95 under the fault was 5.40 LSB (scratch run of the `model` bench at tt on the patched copy,
+2026-12-22).
 
 ## Layout
 
@@ -128,7 +187,8 @@ planted layout fault; verdict `SIGNOFF PASS`. Areas: unit 2,644 um2, slice 23,79
 ## Running it
 
 Two commands do everything on a machine of this kind (Debian with the IHP SG13G2 kit under `PDK_ROOT`,
-ngspice 45, Icarus Verilog, KLayout and `signoff` installed). Each installs the Python packages it
+ngspice 45, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, KLayout
+and `signoff` installed). Each installs the Python packages it
 imports (numpy, scipy, matplotlib, pytest) first:
 
 ```
@@ -137,8 +197,8 @@ make check    # the tests, the pending list and the sign-off of every configurat
 ```
 
 `make demo` runs the `adc` bench through `signoff sim` and draws the spectrum of its 64 codes.
-`.ci/run` installs make and pip from Debian's packages, checks that the machine's own tools are there,
-and runs `make check`.
+`.ci/run` installs make, g++ and pip from Debian's packages, checks that the machine's own tools are
+there, and runs `make check`.
 
 The project needs `signoff`, the sign-off command installed on this machine. It judges every row of the
 specification at the tt, slow and fast corners, the drawn array's DRC, LVS and extraction, and the
@@ -155,7 +215,9 @@ Other targets, none of them run by CI:
 | `make layout` | the drawn unit, slice and array (`build/layout/*.gds`, never committed) and their LVS schematics |
 | `make crossings` | each block's bench at the four crossings of `crossings/crossings.toml`, outputs in `build/crossings/`; `tools/crossings_table.py` writes the table that `docs/review.md` (Crossings) holds |
 | `make vcmo` | the trim bench at tt with the input common mode 10 mV above and below VCMO |
-| `make seeds` | the `adc` bench at tt with three fixed mismatch seeds |
+| `make seeds` | the `adc` bench at tt with three fixed mismatch samples, and the `model_seed` bench on the same samples of the converter's own netlist (Model, above; about 40 minutes on 8 cores) |
+| `make encoder-power` | the encoder through the stock OpenROAD flow, as the `flow` bench runs it, and its power and leakage into `rtl/encoder_power.toml` (about 6 CPU-minutes) |
+| `make datasheet-plots` | the `model` and `wake` benches at tt and the datasheet's curves from them, and the drawn array's picture (`docs/*.png`) |
 | `make converged` | the `adc` bench at tt at reltol 1e-4 (`converged/converged.toml`: the main configuration with its time-outs tripled) |
 
 ## Trim
@@ -178,38 +240,40 @@ ngspice 45 with one thread, KLU and the trapezoidal method at reltol 1e-3 and tr
 step, saving only the 63 latch lines, the encoder clock, the supplies and their currents; the encoder
 RTL then runs in Icarus on the words the latch lines held at each encoder clock edge
 (`cieflax/replay.py`). A run that stalls with "timestep too small" is run again from the start at
-trtol 1 and says so (`docs/notes/converter-step-control.md`); none did in the CI run below. Its cost
-follows the number of simulated clock cycles, which `cieflax/cost.py` counts from the benches' own
-constants and the rows' corners; `tests/test_cost.py` fails above 500 cycles in one CI run or a run
-over 70.
+trtol 1 and says so (`docs/notes/converter-step-control.md`); none did in the CI run below, and the
+cycles of such a retry are not counted. Cost follows the number of simulated clock cycles, which
+`cieflax/cost.py` counts from the benches' own constants and the rows' corners; `tests/test_cost.py`
+fails above 500 cycles in one CI run or a run over 70.
 
 | bench | cycles of each run at one corner | corner runs in one CI run | cycles in one CI run |
 |---|---|---|---|
 | `adc` | 68.0 (1 warm-up, 64 samples, 2 of latency) | 3 | 204.1 |
 | `trim` | 50.0 (46 ramp samples over 14 transitions at each end) | 3 | 150.1 |
 | `wake` | 27.0 + 9.0 (20 ns asleep and 100 ns awake; the reference) | 3 | 108.2 |
-| `pd` | 4.0 | 7 (3 corners, the split supply, 3 reruns of the planted fault) | 28.0 |
+| `pd` | 2.4 (12 ns of the core in power-down with the clock running) | 7 (3 corners, the split supply, 3 reruns of the planted fault) | 16.8 |
 | `untrim` | none: read from the committed tester histogram | 1 | 0 |
-| all | | | 490.5, against 500; longest run 68.0, against 70 |
+| `model` | none: block simulations (latch, track-and-hold with the array) and the behavioural model | 3, and 1 rerun of its planted fault | 0 |
+| all | | | 479.3, against 500; longest run 68.0, against 70 |
 
-The counts come from `python3 -m cieflax.cost` (the benches' own constants).
+The counts come from `python3 -m cieflax.cost`. The clean-clone CI run of 44ebf4f (2026-12-22, alone
+on the machine, `/usr/bin/time -v bash .ci/run`):
 
-| measured | figure | run |
-|---|---|---|
-| seconds a cycle, one run alone | 11.1 s | a 15-cycle run of the converter at tt (steps of up to 62 LSB, a scratch bench) beside one other simulation, the CI run's tt netlists, 2026-12-21 |
-| seconds a cycle, eight and more side by side | 10.0 to 14.3 s (`adc` 10.0 to 11.8, `trim` 11.1 to 14.3, `wake` 12.5 to 13.1, its reference 17.3 to 22.9) | the converter benches of the clean-clone CI run of 28a5cc6 (`tools/cost_table.py`) |
-| the extracted array against the schematic's | 18.4 s a cycle extracted, 19.5 s with the array's schematic and wire loads | the `adc` bench at tt with the array extracted beside the eight `histogram` runs on the schematic array, run side by side, 2026-12-21 (at the decks' earlier abstol of 1 nA) |
-| CPU time of one CI run | about 180 minutes: converter benches 95 (`adc` 38, `trim` 31, `wake` 26), `pd` 28, block benches 56 (`th` 17, `latch_offset` 10, `bias` 9, `ladder` 7, `slice` 4, `latch` 3, `array_ends` 3, `ladder_mismatch` 3), the array's sign-off about 2 | the clean-clone CI run of 28a5cc6: each converter run's own seconds, each deck run's first to last file |
-| CI's wall time on 8 cores | 22 minutes (20:44 to 21:06) beside the `make converged` run; 20 minutes for ae496a5 (21:14 to 21:34) with nothing beside it, every figure the same and 159 CPU-minutes | `bash .ci/run` on clean clones of 28a5cc6 and ae496a5, 2026-12-21 |
-| estimate for 2 cores | about 92 minutes, against 100 | the CPU time above over two cores, with the tests and the array's sign-off: a run alone costs what it costs among eight, so the CPU time scales as it stands |
+| measured | figure |
+|---|---|
+| CPU time of the whole CI run | 141.6 minutes (8430 s user, 66 s system) |
+| wall time on 8 cores | 22.1 minutes |
+| estimate for 2 cores | about 71 minutes (the CPU time over two cores), against 100 |
+| converter benches, ngspice's own seconds | `adc` 31.0 minutes (8.2 to 9.9 s a cycle), `trim` 24.9 (8.9 to 11.3), `wake` 19.9 (8.9 to 17.3, the never-sleeping reference the slowest) |
+| `model` | about 3.1 minutes a corner, wall: its latch and track-and-hold blocks take 77 to 87 s each, the 500 instances the rest; the `adc` bench's agreement adds 78 s of blocks at tt |
+| `flow` | 3.0 minutes, wall, for the routed encoder at the three corners and its leakage |
+| block benches, wall of each run folder | `th` 5.2 minutes a corner, `bias` 2.2 to 3.4, `ladder` 1.6 to 2.4, `array_ends` 0.6 to 1.5, `latch` about 1 |
 
-Before this round a cycle cost about 40 s and a CI run about 490 CPU-minutes (69 minutes on 8 cores):
-ngspice cut trtol to 1 for the encoder's co-simulation, which doubled the time points
-(`docs/notes/converter-step-control.md`); the `slice`, `th`, `ladder` and `array_ends` benches have
-since lost a finer sweep than their answers needed, the default solver's factoring and repeated
-operating points (`docs/notes/slice-bench-sweep.md`, `th-bench-cost.md`, `ladder-bench-sweep.md`,
-`array-ends-bench-cost.md`). The next cut is `pd`: on the extracted array its seven short runs take
-28 CPU-minutes, against 6 on the array's schematic.
+Before the cycle budget a cycle cost about 40 s and a CI run about 490 CPU-minutes: ngspice cut trtol
+to 1 for the encoder's co-simulation, which doubled the time points
+(`docs/notes/converter-step-control.md`). The `slice`, `th`, `ladder` and `array_ends` benches have since
+lost a finer sweep than their answers needed (`docs/notes/slice-bench-sweep.md`, `th-bench-cost.md`,
+`ladder-bench-sweep.md`, `array-ends-bench-cost.md`), and `pd` its 20 ns deck with the encoder
+co-simulated at trtol 1 (`docs/notes/pd-bench-cost.md`).
 
 The spectrum in `docs/spectrum_tt.png` is drawn by `cieflax/plot_spectrum.py` from the codes of the `adc`
 bench at tt (`make demo` writes it again).

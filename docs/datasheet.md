@@ -11,7 +11,7 @@ bubble-correcting encoder.
 Every figure below names where it comes from: the schematic (transistors, with the drawn preamp array
 extracted where a bench holds it), the model (`cieflax/model.py`, its parameters from block simulations
 at the same corner), or the routed encoder (the stock OpenROAD flow). Unless a figure names another run,
-it comes from the clean-clone CI run of 9002f47 (`bash .ci/run`, 2026-12-22).
+it comes from the clean-clone CI run of 44ebf4f (`bash .ci/run`, 2026-12-22).
 
 ## Features
 
@@ -61,12 +61,12 @@ after its sample. After PD falls, the codes settle within 20.8, 25.8 and 20.8 ns
 
 | row | limit | tt | slow | fast | from |
 |---|---|---|---|---|---|
-| SNDR at 97 MHz, after trim, 5th percentile of 500 instances | >= 31.9 dB | 36.36 | 35.37 | 36.22 | model |
-| SNDR at 250 MS/s, 121 MHz, 5th percentile (stretch) | >= 31.9 dB | 36.33 | 35.20 | 36.21 | model |
+| SNDR at 97 MHz, after trim, 5th percentile of 500 instances | >= 31.9 dB | 36.30 | 34.22 | 36.22 | model |
+| SNDR at 250 MS/s, 121 MHz, 5th percentile (stretch) | >= 31.9 dB | 36.28 | 34.02 | 36.19 | model |
 | DNL after trim, 95 % of instances within | <= 0.7 LSB | 0.409 | 0.420 | 0.509 | model |
-| INL after trim, 95 % of instances within | <= 0.75 LSB | 0.441 | 0.573 | 0.472 | model |
+| INL after trim, 95 % of instances within | <= 0.75 LSB | 0.442 | 0.572 | 0.473 | model |
 | SNDR of one converter, 64 samples at 96.875 MHz, after trim | >= 31.9 dB | 36.72 | 34.90 | 36.87 | schematic |
-| model against transistors on that record | <= 2 dB | 0.044 | | | model and schematic |
+| model against transistors on that record | <= 2 dB | 0.148 | | | model and schematic |
 | offset after trim | <= 0.5 LSB | 0.009 | 0.257 | 0.184 | schematic |
 | full-scale error after trim | <= 0.5 LSB | 0.076 | 0.245 | 0.035 | schematic |
 | offset and full-scale error untrimmed | printed | 0.996, 0.182 LSB | | | schematic (tester histogram of `make trim`, 2026-12-21) |
@@ -90,8 +90,8 @@ averaging network solved as drawn (its links from the extraction), each preampli
 offset (3.07 mV sigma at tt from the kit's mismatch coefficients and simulated sensitivities), each
 latch's offset (4.45 mV sigma at its input) through the network's gain (4.51), the kick of decided
 neighbours, and the ladder's kick at the latch instant. On three mismatch samples of the converter's own
-netlist it gave 35.59, 36.24 and 36.34 dB where the transistors gave 35.72, 35.45 and 35.82 dB (README,
-Model).
+netlist it gave 35.59, 36.24 and 36.34 dB where the transistors gave 35.72, 35.45 and 35.82 dB (`make seeds`
+on 9002f47; README, Model).
 
 ## Trim at test
 
@@ -108,22 +108,22 @@ offset and full-scale errors above with the tt codes at slow and fast.
 
 ![output spectrum at tt](spectrum_tt.png)
 
-Output spectrum of the 64-sample record at tt, transistors with the encoder RTL (CI run of 9002f47).
+Output spectrum of the 64-sample record at tt, transistors with the encoder RTL (CI run of 44ebf4f).
 
 ![DNL and INL at tt](linearity_tt.png)
 
 DNL and INL after trim of the median and the 95th-percentile instance of the model at tt (the instance
-whose larger of the two is at that rank; CI run of 9002f47).
+whose larger of the two is at that rank; CI run of 44ebf4f).
 
 ![SNDR against frequency](sndr_frequency_tt.png)
 
 SNDR against input frequency at 200 MS/s, -0.5 dBFS, median and 5th percentile of 100 instances of the
-model at tt (CI run of 9002f47).
+model at tt (CI run of 44ebf4f).
 
 ![wake-up](wake_tt.png)
 
 Codes after power-down release at tt, at 0.64 of full scale, against the code of a run that never
-sleeps (transistors, CI run of 9002f47).
+sleeps (transistors, CI run of 44ebf4f).
 
 ![the drawn preamp array](preamp_array_layout.png)
 
