@@ -6,6 +6,7 @@
 module encoder_check;
   localparam int LATENCY = 2;
   localparam int HALF_PERIOD = 2500;
+  localparam int SETTLE = 300;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic [62:0] t = '0;
@@ -39,7 +40,8 @@ module encoder_check;
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
 
-    // word m goes in at falling edge m; its code is out after the second rising edge after it
+    // word m goes in SETTLE after falling edge m, as the latch lines settle after the latches fire; its
+    // code is out after the second rising edge after it
     failures = 0;
     for (int m = 0; m < count + LATENCY; m++) begin
       @(negedge clk);
@@ -47,7 +49,7 @@ module encoder_check;
         $display("out %0d %b", m - LATENCY, d);
         if (d !== codes[m - LATENCY]) failures++;
       end
-      t = (m < count) ? words[m] : '0;
+      #SETTLE t = (m < count) ? words[m] : '0;
     end
     $display("checked %0d failures %0d", count, failures);
     $finish;

@@ -7,6 +7,7 @@
 module encoder_reset;
   localparam int LATENCY = 2;
   localparam int HALF_PERIOD = 2500;
+  localparam int SETTLE = 300;
   localparam int BEFORE = 2;
   localparam int HELD = 4;
   localparam int AFTER = LATENCY + 2;
@@ -43,9 +44,10 @@ module encoder_reset;
     // an unknown reset falling to 0 is a falling edge, as from power-up
     rst_n = 1'b0;
     for (int cycle = 0; cycle < HELD; cycle++) sample_cycle("held", cycle);
-    // released between rising edges, with a new ideal word each cycle from then on
+    // released between clock edges, SETTLE after a falling edge, with a new ideal word each cycle from
+    // then on, SETTLE after each falling edge as the latch lines give it
     for (int cycle = 0; cycle < AFTER; cycle++) begin
-      t = {63{1'b1}} >> (63 - 7 * (cycle + 1));
+      #SETTLE t = {63{1'b1}} >> (63 - 7 * (cycle + 1));
       rst_n = 1'b1;
       sample_cycle("released", cycle);
     end

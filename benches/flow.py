@@ -38,7 +38,9 @@ LEAKAGE_CORNERS = {
 # the slave latch node of each register (q follows it), set by .nodeset to hold a stored bit
 STORAGE_NODE = {"sg13g2_dfrbpq_1": "net5", "sg13g2_dfrbpq_2": "net5", "sg13g2_dfrbp_1": "net5",
                 "sg13g2_dfrbp_2": "net5"}
-# levels that registers hold in power-down: the clock stopped low, reset released
+# levels that registers hold in power-down: the clock stopped low, reset released. The six Gray registers'
+# clock pins sit high behind their inverter; with the pin high a register leaks 5 % less (scratch run of
+# sg13g2_dfrbpq_1 at tt and fast, 85 C), about 8 nA of the fast total, left at the higher figure
 HELD = {"clock": 0, "RESET_B": 1}
 DERATE_FLAGS = {"-early", "-late", "-cell_delay", "-net_delay", "-cell_check", "-data", "-clock", "-rise", "-fall"}
 

@@ -4,19 +4,19 @@ module encoder (
   input  logic [62:0] t,
   output logic [5:0]  d
 );
-  logic [62:0] sample;
   logic [64:0] level;
   logic [64:0] corrected;
   logic [63:0] hot;
   logic [5:0]  gray;
+  logic [5:0]  gray_q;
   logic [5:0]  binary;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) sample <= '0;
-    else        sample <= t;
+  // no input register: each latch's SR stage holds its decision from one clk falling edge to the next,
+  // so the logic runs on the latch lines directly and the first register takes the Gray code on the
+  // falling edge that ends the hold (12 registers in place of 69: the registers took most of the power)
 
   // level[k] is thermometer bit k, with 1 below and 0 above
-  assign level = {1'b0, sample, 1'b1};
+  assign level = {1'b0, t, 1'b1};
 
   // majority of each bit and its two neighbours
   always_comb begin
@@ -37,10 +37,16 @@ module encoder (
       gray = gray | ({6{hot[k]}} & 6'(k ^ (k >> 1)));
   end
 
-  // gray to binary
+  // the Gray code is registered, not the binary: a late latch line at the code's boundary changes one bit
+  // of the Gray code, so a register that takes it mid-change is one code off at most
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) gray_q <= '0;
+    else        gray_q <= gray;
+
+  // gray to binary, in the half period from clk falling to clk rising
   always_comb
     for (int i = 0; i < 6; i++)
-      binary[i] = ^(gray >> i);
+      binary[i] = ^(gray_q >> i);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) d <= '0;

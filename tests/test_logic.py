@@ -219,11 +219,12 @@ def test_a_build_error_fails(tools, tmp_path):
 
 
 def test_an_output_a_cycle_early_is_caught(tools, tmp_path):
-    register = "  always_ff @(posedge clk or negedge rst_n)\n    if (!rst_n) d <= '0;\n    else        d <= binary;\n"
+    # without the Gray register the code reaches the output register a cycle early
+    register = "  always_ff @(negedge clk or negedge rst_n)\n    if (!rst_n) gray_q <= '0;\n    else        gray_q <= gray;\n"
     source = (ROOT / "rtl/encoder.sv").read_text()
     assert register in source
     early = tmp_path / "encoder.sv"
-    early.write_text(source.replace(register, "  assign d = binary;\n"))
+    early.write_text(source.replace(register, "  assign gray_q = gray;\n"))
     words, _ = logic.vector_set()
     _, mismatch, _ = logic.check(tmp_path, words[:200], early)
     assert mismatch.sum() > 150
@@ -236,10 +237,10 @@ def test_the_reset_test_on_the_rtl(tools, tmp_path):
 
 def test_the_reset_test_catches_a_register_without_reset(tools, tmp_path):
     source = (ROOT / "rtl/encoder.sv").read_text()
-    assert "if (!rst_n) sample <= '0;" in source
+    assert "if (!rst_n) gray_q <= '0;" in source
     unreset = tmp_path / "encoder.sv"
-    unreset.write_text(source.replace("if (!rst_n) sample <= '0;", "if (1'b0) sample <= '0;"))
+    unreset.write_text(source.replace("if (!rst_n) gray_q <= '0;", "if (1'b0) gray_q <= '0;"))
     samples, unknowns = logic.reset_test(tmp_path, unreset)
-    # the output of the first cycle after the release, both its samples, comes from the unknown sample
-    # register
+    # the output of the first cycle after the release, both its samples, comes from the Gray register,
+    # which took the unknown word of the last falling edge under reset
     assert samples == 16 and unknowns == 12

@@ -1,8 +1,9 @@
 current_design encoder
 
-# the register clock pin whose arrival is nearest the mean over all registers
+# the clock pin of a register on clk rising whose arrival is nearest the mean over those registers (the
+# Gray registers' pins see the clock inverted)
 proc encoder_reference_pin { clock } {
-  set pins [all_registers -clock $clock -clock_pins]
+  set pins [all_registers -rise_clock $clock -clock_pins]
   set total 0.0
   foreach pin $pins {
     set total [expr { $total + [get_property $pin arrival_max_rise] }]
@@ -23,7 +24,9 @@ if { [info exists ::env(ENCODER_PERIOD_NS)] } {
   set clk_period $::env(ENCODER_PERIOD_NS)
 }
 set clk_port [get_ports clk]
-create_clock -name clk -period $clk_period $clk_port
+# clk high 55 % of the period, the longest the pins allow: the Gray code crosses to the output register
+# in the low phase, which is then the shortest
+create_clock -name clk -period $clk_period -waveform [list 0 [expr 0.55 * $clk_period]] $clk_port
 
 # clk carries 1 ps rms of jitter at the pin and the buffers' jitter from clkgen; tree skew is in the timing
 set_clock_uncertainty -setup 0.10 [get_clocks clk]
@@ -48,10 +51,12 @@ if { [info exists ::clock_tree_built] && $::clock_tree_built } {
   lappend outside -reference_pin $reference
 }
 
-# latch lines: the latches evaluate on clk falling (45 to 55 % of the period) and the sr latches hold
-# each sample until the next falling edge; 0.3 ns after the latest falling edge leaves 1.5 ns of setup
-set_input_delay {*}$outside -max [expr 0.55 * $clk_period + 0.3] [get_ports {t[*]}]
-set_input_delay {*}$outside -min [expr 0.45 * $clk_period] [get_ports {t[*]}]
+# latch lines: the latches evaluate on clk falling and the sr latches hold each sample until the next
+# falling edge, which is also the Gray registers' edge, so the duty drops out of this path; they settle
+# within 1.0 ns of the edge (the latch decides 0.58 ns after CLKL rises at slow), and change no earlier
+# than it
+set_input_delay {*}$outside -clock_fall -max 1.0 [get_ports {t[*]}]
+set_input_delay {*}$outside -clock_fall -min 0.0 [get_ports {t[*]}]
 
 # reset from a register of the host clocked by clk
 set_input_delay {*}$outside -max 1.0 [get_ports rst_n]
