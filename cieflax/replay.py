@@ -78,6 +78,9 @@ def output_codes(record, sample_times, vddd, folder, reset_release, vvp=VVP):
     time = record["time"]
     if np.any(sample_times < time[0]) or np.any(sample_times > time[-1]):
         raise ValueError(f"sample times outside the record {time[0]:g} .. {time[-1]:g} s")
+    # the words are taken at the rising edges: the Gray registers take the lines at the falling edge after
+    # each, but the SR stages hold them from one decision, after a falling edge, to the next, so the word is
+    # the same there, and a line still moving at the rising edge counts as undecided
     edges = rising_crossings(time, record["clkd"], HIGH * vddd)
     # the registers are held in reset until rst_n rises; their clock edges before that change nothing
     edges = edges[(edges > reset_release) & (edges < sample_times[-1])]

@@ -32,10 +32,11 @@ LINES = " ".join(f"t{k}" for k in range(1, 64))
 # the encoder's power at 1.2 V and 200 MS/s and its leakage, from the routed encoder (make encoder-power)
 ENCODER_POWER = ROOT / "rtl/encoder_power.toml"
 ENCODER_VOLTS = 1.2
-# the routed encoder's registers switch at the edge and its logic settles over about a nanosecond at tt
-# (its slowest path is about 3 ns at slow), so its charge is drawn as a triangle 1 ns wide; with 400 ps
-# and the routed encoder's charge, peaks of 35 mA, the adc run at tt stalled once at trtol 7
-# (docs/notes/converter-step-control.md)
+# the routed encoder's logic switches as the latch lines settle after clk falling, when its Gray registers
+# also take their edge: about 80 % of its power by the flow's report, the output register's clock at clk
+# rising the rest. Its charge is drawn as one triangle after each falling edge, 1 ns wide, as its logic
+# settles over about a nanosecond at tt; with 400 ps triangles of the earlier 1.69 mW encoder, peaks of
+# 35 mA, the adc run at tt stalled once at trtol 7 (docs/notes/converter-step-control.md)
 ENCODER_PULSE = 1e-9
 # the encoder's reset pin rises here, before the first clock edge
 RESET_RELEASE = 1.05e-9
@@ -139,11 +140,11 @@ def encoder_charge(vddd, milliwatts=None):
     return milliwatts * 1e-3 / (ENCODER_VOLTS * ENCODER_VOLTS / PERIOD) * vddd
 
 
-def encoder_pwl(rising, vddd):
-    """triangles of the encoder's charge, starting 100 ps after each rising edge, ENCODER_PULSE wide"""
+def encoder_pwl(falling, vddd):
+    """triangles of the encoder's charge, starting 100 ps after each falling edge, ENCODER_PULSE wide"""
     peak = 2 * encoder_charge(vddd) / ENCODER_PULSE
     points = [(0.0, 0.0)]
-    for edge in rising:
+    for edge in falling:
         start = edge + 100e-12
         points += [(start, 0.0), (start + ENCODER_PULSE / 2, peak), (start + ENCODER_PULSE, 0.0)]
     return pwl(points)
@@ -207,9 +208,9 @@ rpd pd_s pd 50
 {chr(10).join(trims)}
 
 * the encoder is not in this deck: its rtl runs afterwards on the latch lines t1..t63 as they stood at
-* each rising edge of clkd (cieflax/replay.py). Its planned charge a cycle is drawn from vddd just after
-* each rising edge, as its registers and logic switch; its inputs' load is in the core
-iencoder vddd vssd pwl({encoder_pwl(rising, vddd)})
+* each rising edge of clkd (cieflax/replay.py). The routed encoder's charge a cycle is drawn from vddd just
+* after each falling edge, as its logic and Gray registers switch; its inputs' load is in the core
+iencoder vddd vssd pwl({encoder_pwl(falling, vddd)})
 
 xadc vinp vinn vcmo vrefp vrefn ibias clk pd {trim_pins} {LINES} clkd vdda vssa vddd vssd cieflax_core
 

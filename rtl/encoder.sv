@@ -43,10 +43,18 @@ module encoder (
     if (!rst_n) gray_q <= '0;
     else        gray_q <= gray;
 
-  // gray to binary, in the half period from clk falling to clk rising
-  always_comb
-    for (int i = 0; i < 6; i++)
-      binary[i] = ^(gray_q >> i);
+  // gray to binary, in the half period from clk falling to clk rising: each bit is the parity of the Gray
+  // bits above it, written as a tree of pairs, three gates deep, in place of a chain of five
+  logic [2:0] pair;
+  assign pair[2]   = gray_q[5] ^ gray_q[4];
+  assign pair[1]   = gray_q[3] ^ gray_q[2];
+  assign pair[0]   = gray_q[1] ^ gray_q[0];
+  assign binary[5] = gray_q[5];
+  assign binary[4] = pair[2];
+  assign binary[3] = pair[2] ^ gray_q[3];
+  assign binary[2] = pair[2] ^ pair[1];
+  assign binary[1] = (pair[2] ^ pair[1]) ^ gray_q[1];
+  assign binary[0] = (pair[2] ^ pair[1]) ^ pair[0];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) d <= '0;
