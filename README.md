@@ -35,7 +35,7 @@ the transistors alone and then the same RTL on the latch lines they saved (`cief
 | `clkgen` | `cir/clkgen.sp` | PHI_TRK and the equalizer from a sampling path on VDDA; CLKL and CLKD on VDDD; all stopped in power-down |
 | `levelshift` | `cir/levelshift.sp` | VDDD to VDDA level shifter for PD and the twelve TRIM bits |
 | `cieflax_core`, `cieflax_adc` | `cir/cieflax_adc.sp` (generated) | the core: every block up to the latch lines T<63:1> and the encoder clock CLKD, with on-chip decoupling (400 pF on VDDD, 300 pF on VDDA, half of each damped); the macro: the core and the co-simulated encoder |
-| encoder | `rtl/encoder.sv` | registered thermometer, 3-input majority bubble correction, one-hot, Gray ROM, binary register; routed by the stock OpenROAD flow with sg13g2_stdcell (`flow/encoder/`, `benches/flow.py`) |
+| encoder | `rtl/encoder.sv` | 3-input majority bubble correction on the latch lines as their SR stages hold them, one-hot, Gray ROM, Gray register on CLK falling, binary output register on CLK rising; routed by the stock OpenROAD flow with sg13g2_stdcell (`flow/encoder/`, `benches/flow.py`) |
 | model | `cieflax/model.py`, `cieflax/blocks.py`, `cieflax/characterize.py` | the converter's behavioural model and the block simulations that give its parameters at each corner (Model, below) |
 
 The generated netlists are written by `tools/netlists.py` (`make netlists`); edit the generator, not them.
@@ -62,7 +62,7 @@ extracted (capacitance only) wherever a bench holds them, except the T/H bench, 
 schematic with its extraction's wire loads; the model rows come from the model, whose block simulations
 take the array's network and hold-line couplings from its extraction; the encoder rows from its RTL and
 the routed encoder. The trim codes are 39 and 22 from the tester histogram. Every figure is from the
-clean-clone CI run of 44ebf4f (`bash .ci/run`, 2026-12-22), whose verdicts were SIGNOFF OPEN for
+clean-clone CI run of 7096bea (`bash .ci/run`, 2026-12-22), whose verdicts were SIGNOFF OPEN for
 `cieflax` (every failure on the pending list; the three planted faults caught) and SIGNOFF PASS for
 `preamp_array`, with 385 tests passed and 2 listed misses. `signoff/pending` lists every row not met,
 with its figure and reason; `docs/datasheet.md` gives the same figures for a user of the macro.
@@ -74,18 +74,18 @@ with its figure and reason; `docs/datasheet.md` gives the same figures for a use
 | dnl_model, inl_model (95 % of instances) | <= 0.7, <= 0.75 LSB | 0.409, 0.442 | 0.420, 0.572 | 0.509, 0.473 | model | met |
 | model_agreement (adc.agree_db) | <= 2 dB | 0.148 (model 36.86 dB) | | | adc | met |
 | model_averaging (model.averaged_sigma_mv, own row) | <= 1.5 mV | 1.23 | 1.23 | 1.25 | model | met |
-| function_tt, function (adc.sndr_db) | >= 31.9 dB | 36.72 | 34.90 | 36.87 | adc | met |
-| power (adc.power_mw) | <= 12 mW | 11.63 (9.94 transistors, 1.69 routed encoder) | | | adc | met |
+| function_tt, function (adc.sndr_db) | >= 31.9 dB | 36.72 | 34.90 | 36.95 | adc | met |
+| power (adc.power_mw) | <= 12 mW | 10.49 (9.93 transistors, 0.56 routed encoder) | | | adc | met |
 | offset_trimmed (trim.offset_lsb) | <= 0.5 LSB | 0.009 | 0.257 | 0.184 | trim | met |
 | fullscale_trimmed (trim.fullscale_lsb) | <= 0.5 LSB | 0.076 | 0.245 | 0.035 | trim | met |
 | offset_untrimmed, fullscale_untrimmed | printed | 0.996, 0.182 | | | untrim, from the tester histogram | stretch |
 | preamp_offset_sigma (slice.offset_mv) | <= 1.5 mV | 1.15 | 1.15 | 1.16 | slice, extracted slice, 60 seeds | met |
-| wake_up (wake.settle_ns) | <= 100 ns | 20.8 | 25.8 | 20.8 | wake | met |
-| pd_current (pd.current_ua, 85 C) | <= 20 uA | 10.49 (9.91 + 0.58 encoder) | 8.87 (8.81 + 0.06) | 18.38 (14.42 + 3.96) | pd | met |
-| pd_split_supply | <= 20 uA | | | 17.30 (14.08 + 3.22; VDDD 1.08 V) | pd | met |
+| wake_up (wake.settle_ns) | <= 100 ns | 20.8 | 25.8 | 25.8 | wake | met |
+| pd_current (pd.current_ua, 85 C) | <= 20 uA | 10.24 (9.91 + 0.33 encoder) | 8.84 (8.81 + 0.03) | 16.61 (14.42 + 2.19) | pd | met |
+| pd_split_supply | <= 20 uA | | | 15.86 (14.08 + 1.78; VDDD 1.08 V) | pd | met |
 | encoder_bench, encoder_reset | 0, 0 | 0 of 15044 vectors, 0 unknown bits in 16 samples | | | logic | met |
-| encoder_route, setup, hold, period, derate | 0; >= 0; >= 0; <= 5 ns; >= 5 % | 0; 0.718 ns (slow); 0.126 ns (fast); 4.0 ns; 5 % | | | flow | met |
-| encoder_cells, encoder_power (own rows) | <= 600, <= 1 mW | 469, 1.69 mW | | | flow | cells met, power pending |
+| encoder_route, setup, hold, period, derate | 0; >= 0; >= 0; <= 5 ns; >= 5 % | 0; 0.068 ns (slow, CLK high 55 %); 0.125 ns (fast); 4.0 ns; 5 % | | | flow | met |
+| encoder_cells, encoder_power (own rows) | <= 600, <= 1 mW | 386, 0.56 mW | | | flow | met |
 | preamp_gain, preamp_saturation | >= 3.5, >= 0 mV | 4.62, 129 | 4.73, 91 | 4.37, 174 | preamp | met |
 | preamp_low_supply | >= 0 mV | | | -31.9 (1.08 V) | preamp | pending |
 | preamp_rout (preamp.rout_over_ravg) | >= 10 | 5.51 | 7.20 | 4.68 | preamp | pending |
@@ -100,8 +100,8 @@ with its figure and reason; `docs/datasheet.md` gives the same figures for a use
 The power-down figures add the routed encoder's leakage at 85 C at each corner, which `make encoder-power`
 writes to `rtl/encoder_power.toml` from the kit's cell netlists in ngspice (the kit's Liberty has no
 85 C view); the `adc` bench draws the routed encoder's power at 200 MS/s from VDDD as a current, 1 ns
-triangles after each rising edge. Both figures are checked against a fresh flow run by the row
-`encoder_power_record` (0.007 %).
+triangles after each falling edge, where its logic and Gray registers switch. Both figures are checked
+against a fresh flow run by the row `encoder_power_record` (0.003 %).
 
 At reltol 1e-4 in place of 1e-3 (`make converged` on 28a5cc6, outside CI, with the 1.0 mW encoder
 estimate then in place, 24.7 s a cycle) the `adc` bench at tt gave the same 64 codes as the CI run of
@@ -216,7 +216,7 @@ Other targets, none of them run by CI:
 | `make crossings` | each block's bench at the four crossings of `crossings/crossings.toml`, outputs in `build/crossings/`; `tools/crossings_table.py` writes the table that `docs/review.md` (Crossings) holds |
 | `make vcmo` | the trim bench at tt with the input common mode 10 mV above and below VCMO |
 | `make seeds` | the `adc` bench at tt with three fixed mismatch samples, and the `model_seed` bench on the same samples of the converter's own netlist (Model, above; about 40 minutes on 8 cores) |
-| `make encoder-power` | the encoder through the stock OpenROAD flow, as the `flow` bench runs it, and its power and leakage into `rtl/encoder_power.toml` (about 6 CPU-minutes) |
+| `make encoder-power` | the encoder through the stock OpenROAD flow, as the `flow` bench runs it, and its power and leakage into `rtl/encoder_power.toml` (about 3 CPU-minutes) |
 | `make datasheet-plots` | the `model` and `wake` benches at tt and the datasheet's curves from them, and the drawn array's picture (`docs/*.png`) |
 | `make converged` | the `adc` bench at tt at reltol 1e-4 (`converged/converged.toml`: the main configuration with its time-outs tripled) |
 
@@ -255,17 +255,17 @@ fails above 500 cycles in one CI run or a run over 70.
 | `model` | none: block simulations (latch, track-and-hold with the array) and the behavioural model | 3, and 1 rerun of its planted fault | 0 |
 | all | | | 479.3, against 500; longest run 68.0, against 70 |
 
-The counts come from `python3 -m cieflax.cost`. The clean-clone CI run of 44ebf4f (2026-12-22, alone
+The counts come from `python3 -m cieflax.cost`. The clean-clone CI run of 7096bea (2026-12-22, alone
 on the machine, `/usr/bin/time -v bash .ci/run`):
 
 | measured | figure |
 |---|---|
-| CPU time of the whole CI run | 141.6 minutes (8430 s user, 66 s system) |
-| wall time on 8 cores | 22.1 minutes |
-| estimate for 2 cores | about 71 minutes (the CPU time over two cores), against 100 |
-| converter benches, ngspice's own seconds | `adc` 31.0 minutes (8.2 to 9.9 s a cycle), `trim` 24.9 (8.9 to 11.3), `wake` 19.9 (8.9 to 17.3, the never-sleeping reference the slowest) |
-| `model` | about 3.1 minutes a corner, wall: its latch and track-and-hold blocks take 77 to 87 s each, the 500 instances the rest; the `adc` bench's agreement adds 78 s of blocks at tt |
-| `flow` | 3.0 minutes, wall, for the routed encoder at the three corners and its leakage |
+| CPU time of the whole CI run | 144.6 minutes (8613 s user, 60 s system) |
+| wall time on 8 cores | 22.2 minutes |
+| estimate for 2 cores | about 72 minutes (the CPU time over two cores), against 100 |
+| converter benches, ngspice's own seconds | `adc` 33.2 minutes (9.0 to 10.2 s a cycle), `trim` 27.0 (9.6 to 11.7), `wake` 21.1 (9.5 to 17.5, the never-sleeping reference the slowest) |
+| `model` | about 3 minutes a corner (166 to 180 s), wall: its latch and track-and-hold blocks take about 80 s each, side by side, the 500 instances the rest; the `adc` bench's agreement adds about 75 s of blocks at tt |
+| `flow` | 2.6 minutes, wall, for the routed encoder at the three corners and its leakage |
 | block benches, wall of each run folder | `th` 5.2 minutes a corner, `bias` 2.2 to 3.4, `ladder` 1.6 to 2.4, `array_ends` 0.6 to 1.5, `latch` about 1 |
 
 Before the cycle budget a cycle cost about 40 s and a CI run about 490 CPU-minutes: ngspice cut trtol

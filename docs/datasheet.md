@@ -11,7 +11,7 @@ bubble-correcting encoder.
 Every figure below names where it comes from: the schematic (transistors, with the drawn preamp array
 extracted where a bench holds it), the model (`cieflax/model.py`, its parameters from block simulations
 at the same corner), or the routed encoder (the stock OpenROAD flow). Unless a figure names another run,
-it comes from the clean-clone CI run of 44ebf4f (`bash .ci/run`, 2026-12-22).
+it comes from the clean-clone CI run of 7096bea (`bash .ci/run`, 2026-12-22).
 
 ## Features
 
@@ -50,11 +50,12 @@ it comes from the clean-clone CI run of 44ebf4f (`bash .ci/run`, 2026-12-22).
 ## Timing
 
 CLK rising ends tracking (the sample is taken about 0.16 ns after the edge at tt, from the model's fit of
-the track-and-hold block), resets the latches and clocks the encoder's input register. During CLK high
-the preamplifiers settle on the held sample. CLK falling fires the latches; about 0.35 to 0.9 ns later
+the track-and-hold block), resets the latches and clocks the encoder's output register. During CLK high
+the preamplifiers settle on the held sample. CLK falling fires the latches and clocks the encoder's Gray
+register, which takes the code of the decisions held since the previous falling edge; about 0.35 to 0.9 ns later
 (faster at fast, slower at slow: row `clock_track_delay`, which misses its 600 ps bound at slow) the
 track-and-hold starts tracking the next sample until the next rising edge. D<5:0> follows two cycles
-after its sample. After PD falls, the codes settle within 20.8, 25.8 and 20.8 ns at tt, slow and fast
+after its sample. After PD falls, the codes settle within 20.8, 25.8 and 25.8 ns at tt, slow and fast
 (`wake.settle_ns`, schematic), against 100 ns.
 
 ## Performance
@@ -65,21 +66,21 @@ after its sample. After PD falls, the codes settle within 20.8, 25.8 and 20.8 ns
 | SNDR at 250 MS/s, 121 MHz, 5th percentile (stretch) | >= 31.9 dB | 36.28 | 34.02 | 36.19 | model |
 | DNL after trim, 95 % of instances within | <= 0.7 LSB | 0.409 | 0.420 | 0.509 | model |
 | INL after trim, 95 % of instances within | <= 0.75 LSB | 0.442 | 0.572 | 0.473 | model |
-| SNDR of one converter, 64 samples at 96.875 MHz, after trim | >= 31.9 dB | 36.72 | 34.90 | 36.87 | schematic |
+| SNDR of one converter, 64 samples at 96.875 MHz, after trim | >= 31.9 dB | 36.72 | 34.90 | 36.95 | schematic |
 | model against transistors on that record | <= 2 dB | 0.148 | | | model and schematic |
 | offset after trim | <= 0.5 LSB | 0.009 | 0.257 | 0.184 | schematic |
 | full-scale error after trim | <= 0.5 LSB | 0.076 | 0.245 | 0.035 | schematic |
 | offset and full-scale error untrimmed | printed | 0.996, 0.182 LSB | | | schematic (tester histogram of `make trim`, 2026-12-21) |
 | averaged preamp offset sigma, seven-unit slice, 60 samples | <= 1.5 mV | 1.15 | 1.15 | 1.16 | extracted slice |
-| wake-up from power-down release | <= 100 ns | 20.8 | 25.8 | 20.8 | schematic |
-| power at 200 MS/s | <= 12 mW | 11.63 (9.94 transistors, 1.69 encoder) | 7.39 | 16.87 | schematic and routed encoder |
-| power-down current at 85 C | <= 20 uA | 10.49 | 8.87 | 18.38 | schematic and routed encoder |
-| power-down current, VDDA 1.32 V, VDDD 1.08 V, 85 C | <= 20 uA | | | 17.30 | schematic and routed encoder |
+| wake-up from power-down release | <= 100 ns | 20.8 | 25.8 | 25.8 | schematic |
+| power at 200 MS/s | <= 12 mW | 10.49 (9.93 transistors, 0.56 encoder) | 6.47 | 15.52 | schematic and routed encoder |
+| power-down current at 85 C | <= 20 uA | 10.24 | 8.84 | 16.61 | schematic and routed encoder |
+| power-down current, VDDA 1.32 V, VDDD 1.08 V, 85 C | <= 20 uA | | | 15.86 | schematic and routed encoder |
 | encoder: bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
-| encoder: routing, antenna and DRC violations; setup and hold slack over slow and fast at 4.0 ns, 5 % derate | 0; >= 0 ns | 0; 0.718 and 0.126 ns | | | routed encoder |
+| encoder: routing, antenna and DRC violations; setup and hold slack over slow and fast at 4.0 ns, 5 % derate | 0; >= 0 ns | 0; 0.068 (slow) and 0.125 ns (fast) | | | routed encoder |
 
 Power is stated by the specification at tt only; the slow and fast figures are printed by the same bench.
-The power-down figures add the routed encoder's leakage at each corner (0.58, 0.06 and 3.96 uA, and 3.22 uA
+The power-down figures add the routed encoder's leakage at each corner (0.33, 0.03 and 2.19 uA, and 1.78 uA
 at VDDD 1.08 V), computed from the kit's cell netlists in ngspice at 85 C, because the kit's Liberty has
 no 85 C view. The model's SNDR includes 1 ps rms of clock jitter, the hold capacitors' kT/C and the
 preamplifiers' and latches' noise estimated from `.noise` (0.12 mV rms at the input at tt): ngspice has
@@ -108,22 +109,22 @@ offset and full-scale errors above with the tt codes at slow and fast.
 
 ![output spectrum at tt](spectrum_tt.png)
 
-Output spectrum of the 64-sample record at tt, transistors with the encoder RTL (CI run of 44ebf4f).
+Output spectrum of the 64-sample record at tt, transistors with the encoder RTL (CI run of 7096bea).
 
 ![DNL and INL at tt](linearity_tt.png)
 
 DNL and INL after trim of the median and the 95th-percentile instance of the model at tt (the instance
-whose larger of the two is at that rank; CI run of 44ebf4f).
+whose larger of the two is at that rank; CI run of 7096bea).
 
 ![SNDR against frequency](sndr_frequency_tt.png)
 
 SNDR against input frequency at 200 MS/s, -0.5 dBFS, median and 5th percentile of 100 instances of the
-model at tt (CI run of 44ebf4f).
+model at tt (CI run of 7096bea).
 
 ![wake-up](wake_tt.png)
 
 Codes after power-down release at tt, at 0.64 of full scale, against the code of a run that never
-sleeps (transistors, CI run of 44ebf4f).
+sleeps (transistors, CI run of 7096bea).
 
 ![the drawn preamp array](preamp_array_layout.png)
 
@@ -138,6 +139,5 @@ slow against 20); the track-and-hold's settling (1950 ps at slow against 1650) a
 slow against 3.1); the latch's decision time (576 ps at slow against 200), commit margin (-103 ps at
 fast), input common-mode recovery (51.5 mV against 20), offset (7.62 mV sigma at fast from 8 samples
 against 4) and power (2170 uW at fast against 1500); the clock generator's track delay (915 ps at slow
-against 600) and track window (1335 ps at slow against 1650); and the encoder's power (1.69 mW against
-the plan's 1 mW). The track-and-hold is benched with the array's schematic and its extraction's wire
+against 600) and track window (1335 ps at slow against 1650). The track-and-hold is benched with the array's schematic and its extraction's wire
 loads, not the extracted array. The clock's 45 and 55 % duty was not simulated on the converter.
