@@ -44,7 +44,9 @@ module encoder (
     else        gray_q <= gray;
 
   // gray to binary, in the half period from clk falling to clk rising: each bit is the parity of the Gray
-  // bits above it, written as a tree of pairs, three gates deep, in place of a chain of five
+  // bits above it. Synthesis builds d[0]'s parity as a chain of five XORs whichever way it is written; in
+  // this form the routed encoder kept 0.068 ns of setup slack at slow, in a loop form -0.041 ns
+  // (docs/notes/encoder-flow.md)
   logic [2:0] pair;
   assign pair[2]   = gray_q[5] ^ gray_q[4];
   assign pair[1]   = gray_q[3] ^ gray_q[2];

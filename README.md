@@ -114,7 +114,8 @@ and the full-scale error was -0.076 and +0.064 LSB, against -0.076 LSB at VCMO.
 
 ![spectrum at tt](docs/spectrum_tt.png)
 
-The spectrum is drawn from the codes of the `adc` run at tt of the same CI run.
+The spectrum is drawn by `cieflax/plot_spectrum.py` from the codes of the `adc` run at tt of the same CI
+run (schematic, the array extracted); `make demo` draws it again.
 
 ## Model
 
@@ -136,7 +137,8 @@ the array with the real ladder, bias and clock generator.
 The `model` bench then draws 500 fixed-seed mismatch instances, trims each by the production procedure
 (`cieflax/trim.py`) on a histogram at its own corner, and prints the SNDR's 5th percentile at 97 MHz on a
 4096-sample coherent record, the same at 250 MS/s, and the 95th percentile of DNL and INL. Its block
-parameters, from the same CI run:
+parameters, from the CI run of 7096bea (model blocks on the schematic, the array's network from its
+extraction):
 
 | parameter | tt | slow | fast |
 |---|---|---|---|
@@ -274,6 +276,3 @@ to 1 for the encoder's co-simulation, which doubled the time points
 lost a finer sweep than their answers needed (`docs/notes/slice-bench-sweep.md`, `th-bench-cost.md`,
 `ladder-bench-sweep.md`, `array-ends-bench-cost.md`), and `pd` its 20 ns deck with the encoder
 co-simulated at trtol 1 (`docs/notes/pd-bench-cost.md`).
-
-The spectrum in `docs/spectrum_tt.png` is drawn by `cieflax/plot_spectrum.py` from the codes of the `adc`
-bench at tt (`make demo` writes it again).
