@@ -61,7 +61,11 @@ inverted clock, so the lines' delay started from the wrong edge; the reference i
 registers on clk rising. Then 0.057 ns, and on the committed RTL -0.041 ns: Yosys had built the Gray to
 binary conversion as a chain of five XORs (1.16 ns at slow). Written as a tree of pairs, the run on
 3b1baf8 gives 0.068 ns at slow, though the netlist again holds a chain of five xor2 on d[0]: Yosys and
-ABC rebuild the parity as they choose, and this path is the one with the least slack. Power 0.564 mW:
+ABC rebuild the parity as they choose, and this path is the one with the least slack. Two ways to win
+margin there left it as it was (scratch runs on 3f11eb6, in either form of the parity): a setup margin of
+0.2 ns for the flow's repair (SETUP_SLACK_MARGIN) gave 0.003 and 0.069 ns, since resizing cannot shorten
+the chain, and ABC's delay target set to 1.5 ns (ABC_CLOCK_PERIOD_IN_PS) gave the same netlists as
+without it. Power 0.564 mW:
 registers 33 %, logic 60 %, clock tree 7 % (report_power of that run). The activity is simulated without delays, so the logic's glitches as the 63 lines settle are not
 in it.
 
