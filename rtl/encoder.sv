@@ -55,8 +55,8 @@ module encoder (
   assign binary[4] = pair[2];
   assign binary[3] = pair[2] ^ gray_q[3];
   assign binary[2] = pair[2] ^ pair[1];
-  assign binary[1] = (pair[2] ^ pair[1]) ^ gray_q[1];
-  assign binary[0] = (pair[2] ^ pair[1]) ^ pair[0];
+  assign binary[1] = binary[2] ^ gray_q[1];
+  assign binary[0] = binary[2] ^ pair[0];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) d <= '0;

@@ -60,7 +60,8 @@ the port delays counted from a register clock pin nearest the mean arrival, whic
 inverted clock, so the lines' delay started from the wrong edge; the reference is now taken among the
 registers on clk rising. Then 0.057 ns, and on the committed RTL -0.041 ns: Yosys had built the Gray to
 binary conversion as a chain of five XORs (1.16 ns at slow). Written as a tree of pairs, the run on
-3b1baf8 gives 0.068 ns at slow, though the netlist again holds a chain of five xor2 on d[0]: Yosys and
+3b1baf8 gives 0.068 ns at slow (the same slack, cells and power with bits 1 and 0 taken from bit 2
+rather than its pair written out again: flow bench on a copy, 2026-12-22), though the netlist again holds a chain of five xor2 on d[0]: Yosys and
 ABC rebuild the parity as they choose, and this path is the one with the least slack. Two ways to win
 margin there left it as it was (scratch runs on 3f11eb6, in either form of the parity): a setup margin of
 0.2 ns for the flow's repair (SETUP_SLACK_MARGIN) gave 0.003 and 0.069 ns, since resizing cannot shorten
