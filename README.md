@@ -257,18 +257,23 @@ fails above 500 cycles in one CI run or a run over 70.
 | `model` | none: block simulations (latch, track-and-hold with the array) and the behavioural model | 3, and 1 rerun of its planted fault | 0 |
 | all | | | 479.3, against 500; longest run 68.0, against 70 |
 
-The counts come from `python3 -m cieflax.cost`. The clean-clone CI run of 7096bea (2026-12-22, alone
-on the machine, `/usr/bin/time -v bash .ci/run`):
+The counts come from `python3 -m cieflax.cost`. Two clean-clone CI runs (`/usr/bin/time -v bash .ci/run`,
+each alone on the machine, 2026-12-22) simulated the same cycles with every figure the same, but the
+machine ran every bench about 2.1 times slower in the second run (the `adc` run at tt alone in `make demo`:
+20.4 s a cycle; the flow bench 4.9 minutes against 2.6):
 
-| measured | figure |
-|---|---|
-| CPU time of the whole CI run | 144.6 minutes (8613 s user, 60 s system) |
-| wall time on 8 cores | 22.2 minutes |
-| estimate for 2 cores | about 72 minutes (the CPU time over two cores), against 100 |
-| converter benches, ngspice's own seconds | `adc` 33.2 minutes (9.0 to 10.2 s a cycle), `trim` 27.0 (9.6 to 11.7), `wake` 21.1 (9.5 to 17.5, the never-sleeping reference the slowest) |
-| `model` | about 3 minutes a corner (166 to 180 s), wall: its latch and track-and-hold blocks take about 80 s each, side by side, the 500 instances the rest; the `adc` bench's agreement adds about 75 s of blocks at tt |
-| `flow` | 2.6 minutes, wall, for the routed encoder at the three corners and its leakage |
-| block benches, wall of each run folder | `th` 5.2 minutes a corner, `bias` 2.2 to 3.4, `ladder` 1.6 to 2.4, `array_ends` 0.6 to 1.5, `latch` about 1 |
+| measured | 7096bea | 9a7daec (slower machine) |
+|---|---|---|
+| CPU time of the whole CI run | 144.6 minutes (8613 s user, 60 s system) | 327.8 minutes (19546 s user, 119 s system) |
+| wall time on 8 cores | 22.2 minutes | 51.0 minutes |
+| estimate for 2 cores (the CPU time over two cores), against 100 | about 72 minutes | about 164 minutes: over the bar, and over CI's 120 |
+| converter benches, s a cycle | `adc` 9.0 to 10.2, `trim` 9.6 to 11.7, `wake` 9.5 to 17.5 (the never-sleeping reference the slowest); ngspice's own time 33.2, 27.0 and 21.1 minutes | `adc` 18.8 to 21.9, `trim` 20.3 to 24.0, `wake` 18.5 to 36.7 |
+| `model` blocks at each corner, side by side | latch and track-and-hold about 80 s each; about 3 minutes a corner with the 500 instances; the `adc` bench's agreement adds about 75 s of blocks at tt | latch 163 to 198 s, track-and-hold 190 to 217 s |
+| `flow`, wall | 2.6 minutes | 4.9 minutes |
+| block benches, wall of each run folder | `th` 5.2 minutes a corner, `bias` 2.2 to 3.4, `ladder` 1.6 to 2.4, `array_ends` 0.6 to 1.5, `latch` about 1 | not read |
+
+The cycle count is what the budget holds; the minutes follow the machine, and on a 2-core machine of the
+second run's speed the CI would not fit.
 
 Before the cycle budget a cycle cost about 40 s and a CI run about 490 CPU-minutes: ngspice cut trtol
 to 1 for the encoder's co-simulation, which doubled the time points
