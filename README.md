@@ -71,7 +71,7 @@ with its figure and reason; `docs/datasheet.md` gives the same figures for a use
 |---|---|---|---|---|---|---|
 | sndr_model (model.sndr_db, 5th percentile of 500) | >= 31.9 dB | 36.30 | 34.22 | 36.22 | model | met |
 | sndr_250_model | >= 31.9 dB | 36.28 | 34.02 | 36.19 | model | stretch |
-| dnl_model, inl_model (95 % of instances) | <= 0.7, <= 0.75 LSB | 0.409, 0.442 | 0.420, 0.572 | 0.509, 0.473 | model | met |
+| dnl_model, inl_model (95 % of instances, each trimmed at the corner shown, not once at tt; optimistic: the model's latch offset sigma, 4.45 and 5.39 mV at tt and fast, is below the latch_offset bench's 5.50 and 7.62 mV) | <= 0.7, <= 0.75 LSB | 0.409, 0.442 | 0.420, 0.572 | 0.509, 0.473 | model | met |
 | model_agreement (adc.agree_db) | <= 2 dB | 0.148 (model 36.86 dB) | | | adc | met |
 | model_averaging (model.averaged_sigma_mv, own row) | <= 1.5 mV | 1.23 | 1.23 | 1.25 | model | met |
 | function_tt, function (adc.sndr_db) | >= 31.9 dB | 36.72 | 34.90 | 36.95 | adc | met |

@@ -65,7 +65,7 @@ after its sample. After PD falls, the codes settle within 20.8, 25.8 and 25.8 ns
 | SNDR at 97 MHz, after trim, 5th percentile of 500 instances | >= 31.9 dB | 36.30 | 34.22 | 36.22 | model |
 | SNDR at 250 MS/s, 121 MHz, 5th percentile (stretch) | >= 31.9 dB | 36.28 | 34.02 | 36.19 | model |
 | DNL after trim, 95 % of instances within | <= 0.7 LSB | 0.409 | 0.420 | 0.509 | model |
-| INL after trim, 95 % of instances within | <= 0.75 LSB | 0.442 | 0.572 | 0.473 | model |
+| INL after trim, 95 % of instances within | <= 0.75 LSB | 0.442 | 0.572 | 0.473 | model; each instance trimmed at the corner shown, not once at tt |
 | SNDR of one converter, 64 samples at 96.875 MHz, after trim | >= 31.9 dB | 36.72 | 34.90 | 36.95 | schematic |
 | model against transistors on that record | <= 2 dB | 0.148 | | | model and schematic |
 | offset after trim | <= 0.5 LSB | 0.009 | 0.257 | 0.184 | schematic |
@@ -79,6 +79,9 @@ after its sample. After PD falls, the codes settle within 20.8, 25.8 and 25.8 ns
 | encoder: bench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
 | encoder: routing, antenna and DRC violations; setup and hold slack over slow and fast at 4.0 ns, 5 % derate | 0; >= 0 ns | 0; 0.068 (slow) and 0.125 ns (fast) | | | routed encoder |
 
+The DNL and INL percentiles are optimistic: the model's latch offset sigma is below the latch_offset
+bench's at tt and fast (4.45 and 5.39 mV against 5.50 and 7.62 mV, 8 fixed seeds).
+
 Power is stated by the specification at tt only; the slow and fast figures are printed by the same bench.
 The power-down figures add the routed encoder's leakage at each corner (0.33, 0.03 and 2.19 uA, and 1.78 uA
 at VDDD 1.08 V), computed from the kit's cell netlists in ngspice at 85 C, because the kit's Liberty has
@@ -89,10 +92,10 @@ no periodic noise analysis, so the noise is an estimate.
 The model takes each threshold as the ladder tap (with the strings' segment mismatch) through the
 averaging network solved as drawn (its links from the extraction), each preamplifier's input-referred
 offset (3.07 mV sigma at tt from the kit's mismatch coefficients and simulated sensitivities), each
-latch's offset (4.45 mV sigma at its input) through the network's gain (4.51), the kick of decided
-neighbours, and the ladder's kick at the latch instant. On three mismatch samples of the converter's own
-netlist it gave 35.59, 36.24 and 36.34 dB where the transistors gave 35.72, 35.45 and 35.82 dB (`make seeds`
-on 9002f47; README, Model).
+latch's offset (4.45 mV sigma at its input; the latch_offset bench gives 5.50 mV at tt) through the
+network's gain (4.51), the kick of decided neighbours, and the ladder's kick at the latch instant. On
+three mismatch samples of the converter's own netlist it gave 35.59, 36.24 and 36.34 dB where the
+transistors gave 35.72, 35.45 and 35.82 dB (`make seeds` on 9002f47; README, Model).
 
 ## Trim at test
 
