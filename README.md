@@ -71,7 +71,7 @@ with its figure and reason; `docs/datasheet.md` gives the same figures for a use
 |---|---|---|---|---|---|---|
 | sndr_model (model.sndr_db, 5th percentile of 500) | >= 31.9 dB | 36.30 | 34.22 | 36.22 | model | met |
 | sndr_250_model | >= 31.9 dB | 36.28 | 34.02 | 36.19 | model | stretch |
-| dnl_model, inl_model (95 % of instances, each trimmed at the corner shown, not once at tt; optimistic: the model's latch offset sigma, 4.45 and 5.39 mV at tt and fast, is below the latch_offset bench's 5.50 and 7.62 mV) | <= 0.7, <= 0.75 LSB | 0.409, 0.442 | 0.420, 0.572 | 0.509, 0.473 | model | met |
+| dnl_model, inl_model (95 % of instances) | <= 0.7, <= 0.75 LSB | 0.409, 0.442 | 0.420, 0.572 | 0.509, 0.473 | model, each instance trimmed at the corner shown, not once at tt; optimistic: its latch offset sigma, 4.45 and 5.39 mV at tt and fast, is below the latch_offset bench's 5.50 and 7.62 mV (extracted slice) | met |
 | model_agreement (adc.agree_db) | <= 2 dB | 0.148 (model 36.86 dB) | | | adc | met |
 | model_averaging (model.averaged_sigma_mv, own row) | <= 1.5 mV | 1.23 | 1.23 | 1.25 | model | met |
 | function_tt, function (adc.sndr_db) | >= 31.9 dB | 36.72 | 34.90 | 36.95 | adc | met |
@@ -257,20 +257,21 @@ fails above 500 cycles in one CI run or a run over 70.
 | `model` | none: block simulations (latch, track-and-hold with the array) and the behavioural model | 3, and 1 rerun of its planted fault | 0 |
 | all | | | 479.3, against 500; longest run 68.0, against 70 |
 
-The counts come from `python3 -m cieflax.cost`. Two clean-clone CI runs (`/usr/bin/time -v bash .ci/run`,
-each alone on the machine, 2026-12-22) simulated the same cycles with every figure the same, but the
-machine ran every bench about 2.1 times slower in the second run (the `adc` run at tt alone in `make demo`:
-20.4 s a cycle; the flow bench 4.9 minutes against 2.6):
+The counts come from `python3 -m cieflax.cost`. Three clean-clone CI runs (`/usr/bin/time -v bash .ci/run`,
+each alone on the machine, 2026-12-22 and 2026-12-23) simulated the same cycles with every figure the same,
+but the machine ran every bench about 2.1 times slower in the second run (the `adc` run at tt alone in
+`make demo`: 20.4 s a cycle; the flow bench 4.9 minutes against 2.6) and about 1.3 times slower in the
+third:
 
-| measured | 7096bea | 9a7daec (slower machine) |
-|---|---|---|
-| CPU time of the whole CI run | 144.6 minutes (8613 s user, 60 s system) | 327.8 minutes (19546 s user, 119 s system) |
-| wall time on 8 cores | 22.2 minutes | 51.0 minutes |
-| estimate for 2 cores (the CPU time over two cores), against 100 | about 72 minutes | about 164 minutes: over the bar, and over CI's 120 |
-| converter benches, s a cycle | `adc` 9.0 to 10.2, `trim` 9.6 to 11.7, `wake` 9.5 to 17.5 (the never-sleeping reference the slowest); ngspice's own time 33.2, 27.0 and 21.1 minutes | `adc` 18.8 to 21.9, `trim` 20.3 to 24.0, `wake` 18.5 to 36.7 |
-| `model` blocks at each corner, side by side | latch and track-and-hold about 80 s each; about 3 minutes a corner with the 500 instances; the `adc` bench's agreement adds about 75 s of blocks at tt | latch 163 to 198 s, track-and-hold 190 to 217 s |
-| `flow`, wall | 2.6 minutes | 4.9 minutes |
-| block benches, wall of each run folder | `th` 5.2 minutes a corner, `bias` 2.2 to 3.4, `ladder` 1.6 to 2.4, `array_ends` 0.6 to 1.5, `latch` about 1 | not read |
+| measured | 7096bea | 9a7daec (slower machine) | ae5a275 |
+|---|---|---|---|
+| CPU time of the whole CI run | 144.6 minutes (8613 s user, 60 s system) | 327.8 minutes (19546 s user, 119 s system) | 186.0 minutes (11075 s user, 83 s system) |
+| wall time on 8 cores | 22.2 minutes | 51.0 minutes | 29.6 minutes |
+| estimate for 2 cores (the CPU time over two cores), against 100 | about 72 minutes | about 164 minutes: over the bar, and over CI's 120 | about 93 minutes |
+| converter benches, s a cycle | `adc` 9.0 to 10.2, `trim` 9.6 to 11.7, `wake` 9.5 to 17.5 (the never-sleeping reference the slowest); ngspice's own time 33.2, 27.0 and 21.1 minutes | `adc` 18.8 to 21.9, `trim` 20.3 to 24.0, `wake` 18.5 to 36.7 | `adc` 11.4 to 13.4, `trim` 12.6 to 15.2, `wake` 12.5 to 20.7 (the reference the slowest); ngspice's own time 42.9, 34.8 and 26.5 minutes |
+| `model` blocks at each corner, side by side | latch and track-and-hold about 80 s each; about 3 minutes a corner with the 500 instances; the `adc` bench's agreement adds about 75 s of blocks at tt | latch 163 to 198 s, track-and-hold 190 to 217 s | latch 90 to 98 s, track-and-hold 105 to 124 s; about 4 minutes a corner |
+| `flow`, wall | 2.6 minutes | 4.9 minutes | 3.2 minutes |
+| block benches, wall of each run folder | `th` 5.2 minutes a corner, `bias` 2.2 to 3.4, `ladder` 1.6 to 2.4, `array_ends` 0.6 to 1.5, `latch` about 1 | not read | `th` 6.4 to 6.8 minutes a corner, `bias` 2.5 to 4.1, `ladder` 2.0 to 2.9, `array_ends` 0.8 to 1.9, `latch` 1.4 to 1.5 |
 
 The cycle count is what the budget holds; the minutes follow the machine, and on a 2-core machine of the
 second run's speed the CI would not fit.

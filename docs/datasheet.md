@@ -80,7 +80,8 @@ after its sample. After PD falls, the codes settle within 20.8, 25.8 and 25.8 ns
 | encoder: routing, antenna and DRC violations; setup and hold slack over slow and fast at 4.0 ns, 5 % derate | 0; >= 0 ns | 0; 0.068 (slow) and 0.125 ns (fast) | | | routed encoder |
 
 The DNL and INL percentiles are optimistic: the model's latch offset sigma is below the latch_offset
-bench's at tt and fast (4.45 and 5.39 mV against 5.50 and 7.62 mV, 8 fixed seeds).
+bench's at tt and fast (4.45 and 5.39 mV against 5.50 and 7.62 mV, 8 fixed seeds on the extracted
+slice).
 
 Power is stated by the specification at tt only; the slow and fast figures are printed by the same bench.
 The power-down figures add the routed encoder's leakage at each corner (0.33, 0.03 and 2.19 uA, and 1.78 uA

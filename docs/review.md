@@ -4,8 +4,8 @@ Three reviews found the faults below. The plan was reviewed once before any circ
 (R1 to R9). A second review of the plan and the specification followed, again by reading, and each of
 its cases was run on the shortest bench that shows it (S1 to S4). The third review read the first whole
 circuit, its benches and notes as a designer would (D1 to D10); D11 compares a model parameter with its
-block bench. Each finding changed the design or the benches and is closed, or left open, by the run or
-test in the table.
+block bench. Each finding changed the design or the benches (D11 the documents alone) and is closed, or
+left open, by the run or test in the table.
 
 Figures come from the schematic unless the row says extracted. The run that made each one is named:
 "CI run" is the clean-clone `bash .ci/run` named in the README, and a bench name with a corner is a
@@ -36,7 +36,7 @@ Figures come from the schematic unless the row says extracted. The run that made
 | D8 | the converter's numerics were not shown converged | a tt `adc` run at reltol 1e-4, outside CI (`make converged`); the converter decks keep ngspice's default abstol, vntol and trtol (7) now that the encoder is replayed after the analog run instead of co-simulated in it (`docs/notes/converter-step-control.md`) | the recorded pair of runs | closed: at reltol 1e-4 the `adc` bench at tt gives the same 64 codes as at 1e-3, SNDR 36.716 dB both, power 10.928 against 10.933 mW, VDDD droop 20.65 against 21.21 mV (`make converged` on 28a5cc6, 24.7 s a cycle, against the clean-clone CI run of 28a5cc6); the change is 0.000 dB against 0.3, so the options stay. The same held on c598b00's circuit at trtol 1 with the co-simulated encoder |
 | D9 | CI did not fit a smaller machine | whole-converter cycles cut from 778 to 490.5 a CI run (warm-up 8 to 1 cycle, an 8-cycle wake reference, a ramp over the 14 transitions at each end, the untrimmed figure from the committed tester histogram, a 200 ps print step); the encoder replayed on the saved latch lines so that ngspice keeps trtol 7; cheaper `slice`, `th`, `ladder` and `array_ends` benches | the README's cost table; `tests/test_cost.py` fails above 500 cycles or a run over 70 | met: 479.3 cycles (the `pd` deck cut to 2.4 cycles a run), longest run 68.0; 9.0 to 11.7 s a converter cycle against 40; with the model and the flow, CI took 22.2 minutes on 8 cores and 144.6 CPU-minutes, about 72 minutes on 2 cores against 100 (README, Cost; clean-clone run of 7096bea); the same cycles took 327.8 CPU-minutes and 51.0 minutes on 8 cores in the clean-clone run of 9a7daec on a machine about 2.1 times slower a cycle, about 164 minutes on 2 cores, over the bar: open at that speed |
 | D10 | smaller faults | each mended in place: dummy latches clocked with the rest; the ladder bench divides each string's path voltage by its own current; HD3 from a coherent 64-sample record; the README's block table; missed budgets as rows; the pd bench counts each source's delivered current once; the wake bench releases PD a third of a period after a rising edge; T<k> and CLKD carry the encoder's input load and the bridges read 30-70 % of VDDD as unknown; one review document | `cir/cieflax_adc.sp` (generated), benches `ladder`, `th`, `pd`, `wake`; this file | each mended; the bridge's 30/70 % band had also caught the encoder clock and clocked the encoder twice a cycle, which read every converter record one sample early until the co-simulation wrapper took an unknown clock as 0 (`docs/notes/encoder-double-clock.md`); the `adc` bench now checks its record's phase |
-| D11 | DNL and INL percentiles rest on a model latch sigma below the latch_offset bench's | none; the DNL and INL rows call them optimistic | `model` parameters; row `latch_offset` | open: 4.45 and 5.39 mV against 5.50 and 7.62 mV (tt, fast) |
+| D11 | DNL and INL percentiles rest on a model latch sigma below its bench's | none; the tables say so | `model`; `latch_offset`, extracted slice | open: 4.45 and 5.39 mV against 5.50 and 7.62 mV (tt and fast; CI run of 7096bea) |
 
 ## Crossings
 
